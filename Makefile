@@ -1,0 +1,41 @@
+# Penvane build
+PYTHON ?= python3.11
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/cells.toml signoff/dac8.toml
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all build netlists signoff test views clean
+
+all: signoff
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build: $(VENV)/installed
+	$(VENV_PYTHON) -m penvane.build --out build
+
+netlists: $(VENV)/installed
+	$(VENV_PYTHON) -m penvane.build --out build --netlists-only
+
+# Copy the freshly written netlists over the committed views
+views: netlists
+	mkdir -p views/spice
+	cp build/spice/*.spice views/spice/
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: $(VENV)/installed
+	$(VENV_PYTHON) -m pytest -rx
+
+clean:
+	rm -rf build

@@ -1,0 +1,245 @@
+Design review
+=============
+
+The plan of ``dac8`` went through one design review before any design work
+began. The table below lists its findings R1 to R13 with the severity, the case
+that failed, the change made to the plan and the test or run that covers the
+finding. The figures in the failing-case column come from the review's own
+short ngspice runs on a 1 LSB cell at the starting sizes, not from runs made
+by this project. A few of them (the CI times of R8 and the model and spectrum
+figures of R7 and R13) are the review's own estimates and computations. When
+you change the part that a finding concerns, the last column tells you what
+to run again. Where it says that a test is not built yet, the named part of
+the work will build it.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 14 9 29 27 21
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1. The switch gate at 1.1 V leaves no headroom for the cascode
+     - Serious
+     - With the driver's high level at 1.1 V, the body-affected switch
+       threshold (0.64 V at tt, 0.78 V at ss_cold) leaves the common source
+       at 0.28 V to 0.38 V, and the cascode runs in triode with only 20 mV
+       to 40 mV across it. The 1 LSB cell then reaches 96 MΩ at tt and
+       21 MΩ to 24 MΩ at ss_hot against 200 MΩ, and a compliance of 1.24 V
+       to 1.52 V against 1.05 V, while a 1.5 V gate gave 0.738 V and 1.16 GΩ.
+     - The on switch gate is driven to the supply, and the swing is reduced
+       on the low side only. The driver is the inverting SRD of *High-Speed
+       Design of High-Resolution DACs*, section 4.5.2.2, without its upper
+       clamp and with a native diode setting the low level. The headroom
+       table was rebuilt from simulated levels that include body effect.
+       Wider switches were rejected because of the 0.2 pF output capacitance
+       budget.
+     - Not built yet. The ``cell_dc`` rows ``cell_output_resistance`` and
+       ``cell_compliance`` at all six corners come with the switched current
+       cell, and the cascode sizing procedure with sizing as code.
+   * - R2. A unit-size LVT diode cannot bias the native cascode
+     - Serious
+     - A diode-connected 1.5/6 µm ``nfet_01v8_lvt`` at 2.5 µA sits at 0.73 V
+       to 0.76 V, but the native cascode saturates only with its gate near
+       0.35 V to 0.5 V, so it stays in triode even with the switch gate at
+       the rail (151 MΩ at ss_hot with a 1.3 V gate level). The reference
+       unit also runs at a Vds of about 0.73 V against 0.29 V in the cells,
+       which makes the 1 LSB current 3.7 % low at ss_hot and 4.4 % low at
+       fs_hot.
+     - A replica branch built with the same native device sets the cascode
+       gate (*High-Speed Design of High-Resolution DACs*, section 4.2.5).
+       Each reference unit has its own native cascode at that gate voltage
+       and takes its gate from the cascode drain (section 4.2.3), so the
+       reference units run at the Vds of the cells.
+     - Not built yet. The ``mirror_dc`` row ``mirror_accuracy`` at all six
+       corners comes with the cascoded current mirror, and the cascode sizing
+       procedure with sizing as code.
+   * - R3. The 18 × 18 array cannot hold the units or put one at the centre
+     - Moderate
+     - The 255 source units and 4 reference units need 259 positions, but an
+       18 × 18 array has only 256 inside its dummy ring. An even array also
+       has no centre cell for the single LSB unit, which the reference units
+       were meant to share.
+     - The array becomes a 17 × 17 core in a 19 × 19 array. The LSB unit
+       takes the centre, the reference units take the cross around it, and
+       the 30 spare positions are filled with dummies in point-symmetric
+       pairs. The generator refuses an array that is too small for its
+       sources.
+     - Not built yet. A test of the array parameter set that counts the
+       positions and rejects a 16 × 16 core, and the LVS of the array, come
+       with the common-centroid unit array.
+   * - R4. Codes launched at the falling edge race the closing latch
+     - Moderate
+     - The latch closes at the falling edge through a clock buffer and a
+       local inverter that drive 24 transmission gates, while a new code
+       reaches the latch input through two lightly loaded gates. The hold
+       margin is the difference of two similar delays and turns negative
+       when the clock path is slower, and a source then switches at the
+       falling edge, 5 ns early.
+     - The testbenches launch every code 2.5 ns after the falling edge and
+       hold it until 2.5 ns after the next falling edge. The datasheet gives
+       setup and hold against both clock edges.
+     - Not built yet. The latch testbench ``latch_tr`` (row ``latch_hold``),
+       which measures the hold margin at every corner, comes with the latch.
+       The ``sine`` and ``step`` testbenches come with the assembled DAC.
+   * - R5. ``inl_track_lsb`` compared superposition with itself
+     - Moderate
+     - The model was fed the source currents measured in the same sample
+       under the same loads, so its INL equalled the superposed INL by
+       construction. A model with twice the kit's mismatch σ, or with an
+       output-resistance term of the wrong sign, would still pass all 30
+       samples.
+     - The model takes the source currents measured with both outputs at the
+       supply, adds its own output-resistance and load terms, and is
+       compared with the full 256-code sweep under the 500 Ω loads. Its own
+       mismatch draw is also compared statistically with the
+       transistor-level Monte Carlo.
+     - Not built yet. The rows ``model_tracking`` and ``model_tracking_mc``
+       and the statistical comparison in ``make mc`` come with the
+       behavioural model.
+   * - R6. The ring-continuity check merged the tap with the metal
+     - Moderate
+     - The check merged tap, local interconnect and metal1 before it looked
+       for a closed loop. A gap cut in the p+ tap alone, under continuous
+       metal or under a metal1 strap of the ground mesh, still gave one
+       closed loop and passed.
+     - The tap diffusion of every ring must close on its own, and the
+       strapping is checked as a separate rule. The planted gap is cut in
+       the tap under a mesh strap.
+     - Not built yet. The tests of the ring-continuity check (a tap-only gap
+       of one grid step on each side) and the planted fault
+       ``guard_ring_gap`` come with the guard rings and the ring-continuity
+       check.
+   * - R7. The trim search truncated, and scaled sinks do not track the unit
+     - Moderate
+     - The MSB-first search kept a bit while the current stayed below the
+       target, so every residual fell between −1/8 LSB and 0 with the same
+       sign (a source 0.12 LSB low stayed at code 8 although code 9 was only
+       0.005 LSB high). Sinks scaled from the unit by W/L summed to 0.71 LSB
+       at ss_cold and 0.83 LSB at ff_cold against 0.875 LSB, the step from
+       code 7 to 8 grew to 0.17 LSB to 0.29 LSB, and a 3,000-sample model
+       with ss_cold weights reached a worst trimmed INL of 0.56 LSB.
+     - The search compares against the target plus half a trim step, so it
+       rounds. The fractional sinks are sized by simulation against the array
+       unit at every corner. The trim must be monotonic at every corner with
+       no step above 3/16 LSB.
+     - Not built yet. The unit tests of the calibration (a source just above
+       and just below each decision point, in both orders), the trim
+       testbench ``trim_dc`` at every corner (rows ``trim_max_step`` and
+       ``trim_min_step``) and the rows ``inl_trimmed`` and ``inl_trimmed_mc``
+       come with the trim and its calibration.
+   * - R8. The CI did not fit in 60 minutes on two cores
+     - Serious
+     - With a separate operating point for each code (326 points per
+       linearity run at about 0.47 s each, plus 7 s of model loading), the
+       36 linearity runs alone take 95 CPU minutes. Together with the six
+       transients, DRC, LVS, extraction, the cell testbenches and the planted
+       faults the total is at least 138 CPU minutes, which is 69 minutes on
+       two cores.
+     - Every code comes from one ``.dc`` sweep of a code voltage through
+       behavioural sources in the testbench, and the superposition and carry
+       codes are taken from that sweep. Each Monte Carlo sample uses one
+       ngspice process. Because the sweep gained only 1.7 times under
+       ``set ngbehavior=hsa``, a command testbench may run in ngspice's own
+       mode once a test shows identical nominal figures in both modes. The
+       time of every check is measured at the first sign-off of the DAC and
+       kept in ``doc/ci_time.md``.
+     - Not built yet. The CI time ledger in ``doc/ci_time.md`` is measured
+       when the assembled DAC is first signed off. The test of identical
+       nominal figures in both ngspice modes comes with the first command
+       testbench that uses ngspice's own mode.
+   * - R9. One ``m=N`` instance shares one mismatch draw
+     - Moderate
+     - The kit scales σ(Vth) by 1/√(l·w·mult) but draws once per instance.
+       Over 40 draws a unit written with ``m=32`` showed 1.02 % σ per unit
+       against 0.19 % for 32 separate units, so a unary source written that
+       way has a σ of 0.35 LSB instead of 0.062 LSB and fails the DNL row at
+       about one carry in five.
+     - Every unit is its own instance in the netlist, as it is in the
+       layout.
+     - ``tests/test_mismatch.py::test_source_sigma_32_units`` compares the σ
+       of a 32-unit source from a fixed-seed Monte Carlo with σ_unit/√32.
+       ``tests/test_mismatch.py::test_m32_shares_one_draw`` shows that the
+       same source written with ``m=32`` gives the wrong σ.
+       ``tests/test_unit_device.py`` requires that no netlist line carries
+       ``m=``. These tests are built with the foundation and the unit device
+       with dummies.
+   * - R10. A ``reset`` can redraw the mismatch
+     - Moderate, partly confirmed
+     - With the seed set by ``set rndseed``, one unit in one ngspice process
+       gave 2.714 µA, then 2.678 µA after ``alterparam`` and ``reset``, then
+       2.772 µA after a second ``reset``, and a calibration that sets its
+       bits that way would trim noise. With ``.option seed``, as the sign-off
+       header writes it, the current stayed at 2.584 µA across ``alter``,
+       ``alterparam`` and two ``reset`` commands, so the hazard applies only
+       to runs that set the seed in another way.
+     - Every run sets the seed with ``.option seed``. The codes and trim bits
+       are voltage sources changed with ``alter``, and the calibration is
+       tested for an unchanged draw.
+     - ``tests/test_mismatch.py::test_draw_kept_across_alter_and_reset``,
+       built with the foundation, measures one unit in one ngspice process
+       with ``.option seed`` before and after ``alter``, ``alterparam`` and
+       ``reset`` and requires the same current. The test of an unchanged
+       draw across a whole calibration is not built yet and comes with the
+       calibration.
+   * - R11. The Pelgrom cross-check left out √2
+     - Moderate
+     - The kit's 5.456 mV·µm applies to one device, so a simulated pair fits
+       √2 × 5.456 mV·µm × gm/Id (47.8 %·µm at gm/Id = 6.2), but the plan
+       compared the fit with 33.8 %·µm. A correct simulation would have been
+       rejected by 41 %, or the unit area would have been doubled.
+     - The pair fit is compared with √2 × 5.456 mV·µm × gm/Id, and the pair
+       σ is divided by √2 before it is held to σ_unit.
+     - Not built yet. The unit-area sizing test comes with sizing as code.
+   * - R12. The SRD current was budgeted at the typical corner
+     - Moderate
+     - In two trial sizings the static current of the SRD at ff_cold was
+       1.5 to 1.65 times that at tt. Sized for 10 µA at tt, the 24 drivers
+       would take about 396 µA at ff_cold and bring the total to about
+       1.19 mA against the 1.2 mA limit.
+     - The SRD is sized for a static current of at most 10 µA at ff_cold.
+     - Not built yet. The ``srd_dc`` row ``srd_static_current`` at every
+       corner comes with the SRD, and the ``supply_current`` row with the
+       assembled DAC.
+   * - R13. The ideal SFDR depends on the exact codes
+     - Moderate
+     - The chosen sine has an ideal SFDR of 60.3 dB, but the figure drops to
+       53.4 dB with zero phase or with an amplitude 0.4 code higher. On the
+       waveform sampled 32 times per clock period it reads 60.7 dB.
+     - The testbench computes the ideal SFDR with its own spectrum code from
+       the codes it actually applies and prints it beside the measured
+       figure.
+     - Not built yet. A test of the spectrum code against a two-tone case
+       with an analytic answer, and the ``sfdr_ideal_db`` figure, come with
+       the ``sine`` testbench of the assembled DAC.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan again. Its cases were found by reading the plan
+alone, and nothing was simulated for it.
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 16 40 26 18
+
+   * - Case
+     - Failing case
+     - Suggested fix
+     - Outcome
+   * - 1. The swing-reduced driver's pull-down is too weak for 5 ns settling
+     - At the slow corner, on a step from code 0 to 255, M2 raises the gate
+       of the on-going switch quickly, but while both gates are at VDD each
+       pair only splits its current. The rest of the current moves only
+       after M1 has pulled the other gate down by about 0.25 V, and M1 pulls
+       down with the same current that the driver draws statically, about
+       3.4 µA when the static current is held to 10 µA. The gate of a 32 LSB
+       switch is at least 17 fF, so this takes about 1.2 ns. With the channel
+       transit time of M1 and 3.3 ns of output settling added, the step needs
+       about 6 ns against 5 ns.
+     - Pull the gate down through a short NMOS to a shared, decoupled
+       low-level rail, and check the fall time into a 32 LSB switch at every
+       corner before layout.
+     - PENDING-TRIAL
