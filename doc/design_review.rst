@@ -183,7 +183,10 @@ the work will build it.
        with ``.option seed`` before and after ``alter``, ``alterparam`` and
        ``reset`` and requires the same current. The test of an unchanged
        draw across a whole calibration is not built yet and comes with the
-       calibration.
+       calibration. Note that in ngspice 45 a ``reset`` also puts every source
+       changed with ``alter`` back to its deck value, while ``alterparam``
+       values stay (``tests/test_mismatch.py::test_reset_undoes_alter``), so
+       the calibration must apply its codes again after every ``reset``.
    * - R11. The Pelgrom cross-check left out √2
      - Moderate
      - The kit's 5.456 mV·µm applies to one device, so a simulated pair fits
@@ -242,4 +245,15 @@ alone, and nothing was simulated for it.
      - Pull the gate down through a short NMOS to a shared, decoupled
        low-level rail, and check the fall time into a 32 LSB switch at every
        corner before layout.
-     - PENDING-TRIAL
+     - The case holds, with a different cause. A trial of the planned driver
+       (``doc/trials/srd_fall.md``, six corners) shows M1's gate coupling
+       the off-going switch gate up to about 2.2 V, from where M1 pulls it
+       down with a few microamps. The full-scale output settles in 4.78 ns
+       and 5.09 ns at ss_cold and in 4.74 ns and 5.72 ns at ss_hot (rising
+       and falling, estimated from one switch scaled to full scale), before
+       any latch delay. The suggested fix failed in the same trial, because
+       its pull-down has only VDD minus the low level as gate drive and never
+       turns on at the ss corners. The SRD is not built yet. Its pending row
+       ``cells:spec:srd_static_current`` carries the rule that the driver
+       must turn a 32 LSB switch off in time for 5 ns settling at every
+       corner, and the ``settling`` row of ``dac8`` stays pending.

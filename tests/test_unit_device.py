@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import pytest
 
-from penvane.cells import CELLS, UNIT_ROW
+from penvane.cells import CELLS, UNIT_ROW, UNIT_ROW_F2
 from penvane.kit import KitError
 from penvane.primitives.base import ParameterError
 from penvane.primitives.unit_device import UnitDevice
@@ -50,7 +50,8 @@ def test_size_at_bin_edges_accepted(changes):
     ({"count": 65}, "count"),
     ({"dummies": -1}, "dummies"),
     ({"dummies": 5}, "dummies"),
-    ({"fingers": 2}, "fingers"),
+    ({"fingers": 0}, "fingers"),
+    ({"fingers": 17}, "fingers"),
     ({"device": "pfet_01v8"}, "drawn with"),
     ({"name": "Unit-Row"}, "cell name"),
 ])
@@ -62,6 +63,16 @@ def test_bad_parameters_refused(changes, message):
 def test_kit_not_on_machine_refused():
     with pytest.raises(KitError, match="nokit"):
         replace(UNIT_ROW, kit="nokit")
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_finger_stripes_alternate(fingers):
+    cell = replace(UNIT_ROW, fingers=fingers, length=1.0)
+    sources, drains = cell.stripes(0.0)
+    print(f"{fingers} fingers: sources at {sources}, drains at {drains}")
+    assert len(sources) + len(drains) == fingers + 1
+    assert len(drains) == (fingers + 1) // 2
+    assert sources[0] < drains[0]
 
 
 def test_every_unit_is_its_own_instance():
@@ -89,16 +100,17 @@ def test_netlist_and_layout_script_agree(name):
     assert sorted(port for port, _ in labels) == sorted(cell.ports)
 
     # Compare devices, names and sizes
-    placed = re.findall(r"magic::gencell sky130::(\S+) (\S+) w (\S+) l (\S+)", script)
-    listed = [re.match(r"x(\S+) \S+ \S+ \S+ \S+ (\S+) w=(\S+) l=(\S+)", line).groups()
+    placed = re.findall(r"magic::gencell sky130::(\S+) (\S+) w (\S+) l (\S+) nf (\d+)", script)
+    fingers = sorted((model, f"{device}_f{finger}" if int(nf) > 1 else device, w, l)
+                     for model, device, w, l, nf in placed for finger in range(1, int(nf) + 1))
+    listed = [re.match(r"x(\S+) \S+ \S+ \S+ \S+ (\S+) w=(\S+) l=(\S+)$", line).groups()
               for line in instances(netlist)]
-    print(f"{name}: {len(placed)} devices placed, {len(listed)} in the netlist")
-    assert sorted((model, device, w, l) for model, device, w, l in placed) == \
-        sorted((model, device, w, l) for device, model, w, l in listed)
+    print(f"{name}: {len(placed)} devices placed with {len(fingers)} fingers, {len(listed)} in the netlist")
+    assert fingers == sorted((model, device, w, l) for device, model, w, l in listed)
 
 
 def test_dummies_are_off_and_at_both_ends():
-    order = [device.name for device, _ in UNIT_ROW.placement()]
+    order = [name for name, _, _ in UNIT_ROW.devices()]
     assert order[0].startswith("dummy_l") and order[-1].startswith("dummy_r")
     for device in UNIT_ROW.transistors():
         if device.name.startswith("dummy"):
@@ -106,7 +118,12 @@ def test_dummies_are_off_and_at_both_ends():
 
 
 def test_placement_pitch_is_uniform():
-    positions = [x for _, x in UNIT_ROW.placement()]
+    positions = [x for _, _, x in UNIT_ROW.devices()]
     steps = {round(b - a, 3) for a, b in zip(positions, positions[1:])}
     assert len(steps) == 1
     assert steps.pop() > UNIT_ROW.device_width
+
+
+def test_fingers_keep_the_unit_area():
+    area = sum(t.width * t.length for t in UNIT_ROW_F2.transistors() if t.gate == "g")
+    assert area == pytest.approx(sum(t.width * t.length for t in UNIT_ROW.transistors() if t.gate == "g"))

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from penvane.kit import DEFAULT_KIT
 from penvane.primitives.base import ParameterError, Primitive, Transistor
 
-# Offsets of Magic's MOS generator for one finger with the gate contact on top (um)
-GENERATOR_EDGE = 0.29
+# Offsets of Magic's MOS generator with the gate contact on top (um)
+CONTACT_REGION = 0.29
 STRIPE_INSET = 0.03
 STRIPE_WIDTH = 0.23
 STRIPE_BOTTOM = 0.13
@@ -14,12 +14,35 @@ GATE_BAR_HEIGHT = 0.23
 
 DEVICES = ("nfet_01v8_lvt", "nfet_01v8")
 
+# Wiring of the row (um)
 DEVICE_GAP = 0.6
 RAIL_HEIGHT = 0.5
 RAIL_GAP = 0.5
-PAD = 0.32
-DRAIN_TRACK = 0.32
+TAP_INSET = 0.2
+CONTACT = 0.17
+TAP_SURROUND = 0.12
+LI_SURROUND = 0.08
+VIA = 0.32
 DRAIN_CLEARANCE = 0.6
+STRAP_REACH = 0.4
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    shape: Shape
+    index: int
+    use: str
 
 
 @dataclass(frozen=True)
@@ -41,8 +64,8 @@ class UnitDevice(Primitive):
         if self.device not in DEVICES:
             raise ParameterError(f"{self.device}: a unit row is drawn with {' or '.join(DEVICES)} only")
         kit.check_size(self.device, self.width, self.length)
-        if self.fingers != 1:
-            raise ParameterError(f"fingers={self.fingers}: units are drawn with one finger only")
+        if not 1 <= self.fingers <= 16:
+            raise ParameterError(f"fingers={self.fingers}: a unit has 1 to 16 fingers")
         if not 1 <= self.count <= 64:
             raise ParameterError(f"count={self.count}: a row holds 1 to 64 units")
         if not 0 <= self.dummies <= 4:
@@ -53,48 +76,105 @@ class UnitDevice(Primitive):
         return tuple(f"d{index}" for index in range(1, self.count + 1)) + ("g", "vss")
 
     def transistors(self):
-        units = [Transistor(f"u{index}", self.device, f"d{index}", "g", "vss", "vss",
-                            self.width, self.length)
-                 for index in range(1, self.count + 1)]
-        left = [Transistor(f"dummy_l{index}", self.device, "vss", "vss", "vss", "vss",
-                           self.width, self.length)
-                for index in range(1, self.dummies + 1)]
-        right = [Transistor(f"dummy_r{index}", self.device, "vss", "vss", "vss", "vss",
-                            self.width, self.length)
-                 for index in range(1, self.dummies + 1)]
-        return left + units + right
+        """Every finger of every unit and dummy, from left to right."""
+        def device(name, drain, gate):
+            if self.fingers == 1:
+                return [Transistor(name, self.device, drain, gate, "vss", "vss", self.width, self.length)]
+            return [Transistor(f"{name}_f{finger}", self.device, drain, gate, "vss", "vss",
+                               self.width, self.length)
+                    for finger in range(1, self.fingers + 1)]
 
-    def placement(self):
-        """Devices from left to right with the x of each one's left edge (um)."""
+        row = []
+        for index in range(1, self.dummies + 1):
+            row += device(f"dummy_l{index}", "vss", "vss")
+        for index in range(1, self.count + 1):
+            row += device(f"u{index}", f"d{index}", "g")
+        for index in range(1, self.dummies + 1):
+            row += device(f"dummy_r{index}", "vss", "vss")
+        return row
+
+    def devices(self):
+        """Generator instances from left to right as (name, drain, x of the left edge)."""
+        names = [(f"dummy_l{index}", "vss") for index in range(1, self.dummies + 1)]
+        names += [(f"u{index}", f"d{index}") for index in range(1, self.count + 1)]
+        names += [(f"dummy_r{index}", "vss") for index in range(1, self.dummies + 1)]
         pitch = self.device_width + DEVICE_GAP
-        row = self.transistors()
-        left = row[:self.dummies]
-        right = row[self.dummies + self.count:]
-        ordered = left + row[self.dummies:self.dummies + self.count] + right
-        return [(device, round(index * pitch, 3)) for index, device in enumerate(ordered)]
+        return [(name, drain, round(index * pitch, 3)) for index, (name, drain) in enumerate(names)]
 
     @property
     def device_width(self):
-        return round(self.length + 2 * GENERATOR_EDGE, 3)
+        return round(self.fingers * self.length + (self.fingers + 1) * CONTACT_REGION, 3)
 
-    def geometry(self):
-        width = self.width
-        return {
-            "stripe_inset": STRIPE_INSET,
-            "stripe_width": STRIPE_WIDTH,
-            "stripe_bottom": STRIPE_BOTTOM,
-            "stripe_top": round(STRIPE_BOTTOM + width, 3),
-            "gate_bottom": round(GATE_BAR_BOTTOM + width, 3),
-            "gate_top": round(GATE_BAR_BOTTOM + GATE_BAR_HEIGHT + width, 3),
-            "rail_top": -RAIL_GAP,
-            "rail_bottom": -RAIL_GAP - RAIL_HEIGHT,
-            "pad": PAD,
-            "drain_track": DRAIN_TRACK,
-            "top": round(GATE_BAR_BOTTOM + GATE_BAR_HEIGHT + width + DRAIN_CLEARANCE, 3),
-            "device_width": self.device_width,
-        }
+    def stripes(self, left):
+        """Left edges of the diffusion contact stripes of one device, sources first."""
+        step = self.length + CONTACT_REGION
+        edges = [round(left + finger * step + STRIPE_INSET, 3) for finger in range(self.fingers + 1)]
+        return edges[0::2], edges[1::2]
+
+    def gate_end(self, left):
+        return left + self.device_width - STRIPE_INSET - STRIPE_WIDTH - 0.05
+
+    def layout(self):
+        """Wiring shapes in groups, and the port labels."""
+        stripe_top = round(STRIPE_BOTTOM + self.width, 3)
+        gate_bottom = round(GATE_BAR_BOTTOM + self.width, 3)
+        gate_top = round(gate_bottom + GATE_BAR_HEIGHT, 3)
+        top = round(gate_top + DRAIN_CLEARANCE, 3)
+        rail_top = -RAIL_GAP
+        rail_bottom = -RAIL_GAP - RAIL_HEIGHT
+        middle = (rail_top + rail_bottom) / 2
+        devices = self.devices()
+        first = devices[0][2]
+        last = devices[-1][2] + self.device_width
+
+        def box(layer, left, bottom, right, top):
+            return Shape(layer, round(left, 3), round(bottom, 3), round(right, 3), round(top, 3))
+
+        groups = []
+        tap = box("psc", first + TAP_INSET, middle - CONTACT / 2, last - TAP_INSET, middle + CONTACT / 2)
+        groups.append(("Draw the substrate tap", [
+            tap,
+            box("mcon", tap.left, tap.bottom, tap.right, tap.top),
+            box("psd", tap.left - TAP_SURROUND, tap.bottom - TAP_SURROUND,
+                tap.right + TAP_SURROUND, tap.top + TAP_SURROUND),
+            box("li", tap.left, tap.bottom - LI_SURROUND, tap.right, tap.top + LI_SURROUND),
+        ]))
+        rail = box("m1", first, rail_bottom, last, rail_top)
+        groups.append(("Draw the vss rail", [rail]))
+
+        labels = []
+        for name, drain, left in devices:
+            sources, drains = self.stripes(left)
+            shapes = [box("m1", x, middle, x + STRIPE_WIDTH, STRIPE_BOTTOM + STRAP_REACH) for x in sources]
+            if drain == "vss":
+                shapes += [box("m1", x, middle, x + STRIPE_WIDTH, STRIPE_BOTTOM + STRAP_REACH)
+                           for x in drains]
+                shapes.append(box("m1", sources[0], stripe_top - 0.3,
+                                  sources[0] + STRIPE_WIDTH + 0.2, gate_top))
+                shapes.append(box("m1", sources[0] + STRIPE_WIDTH + 0.05, gate_bottom,
+                                  self.gate_end(left), gate_top))
+                groups.append((f"Tie {name} off", shapes))
+                continue
+
+            centres = [x + STRIPE_WIDTH / 2 for x in drains]
+            for centre in centres:
+                shapes.append(box("via1", centre - VIA / 2, stripe_top - VIA, centre + VIA / 2, stripe_top))
+                shapes.append(box("m2", centre - VIA / 2, stripe_top - VIA, centre + VIA / 2, top))
+            bar = box("m2", centres[0] - VIA / 2, top - VIA, centres[-1] + VIA / 2, top)
+            shapes.append(bar)
+            groups.append((f"Wire {name}", shapes))
+            labels.append(Label(drain, "metal2", bar, self.ports.index(drain) + 1, "signal"))
+
+        units = [left for name, drain, left in devices if drain != "vss"]
+        gate = box("m1", units[0] + STRIPE_INSET + STRIPE_WIDTH + 0.05, gate_bottom,
+                   self.gate_end(units[-1]), gate_top)
+        groups.append(("Join the unit gates", [gate]))
+        labels.append(Label("g", "metal1", gate, self.ports.index("g") + 1, "signal"))
+        labels.append(Label("vss", "metal1", rail, self.ports.index("vss") + 1, "ground"))
+        return groups, labels
 
     def context(self):
         values = super().context()
-        values.update(placement=self.placement(), geometry=self.geometry())
+        groups, labels = self.layout()
+        values.update(devices=self.devices(), groups=groups, labels=labels)
         return values

@@ -39,13 +39,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `benches/` | Sign-off testbenches |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `views/spice/` | Committed netlists |
-| `doc/` | Design review table and reports |
+| `doc/` | Design review table, trials and reports |
 
 ## Cells
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `unit_row` | Four `nfet_01v8_lvt` units (W = 1.5 µm, L = 6 µm) with one dummy at each end and a substrate tap under the `vss` rail | `d1` to `d4` (drains, metal2), `g` (common gate, metal1), `vss` (sources, dummies and substrate, metal1) |
+| `unit_row_f2` | The same row with each unit drawn as two fingers of W = 0.75 µm | As `unit_row` |
+
+`unit_row_f2` passes DRC, LVS and extraction in the sign-off run. No testbench measures it yet, and its figures come with the sizing of the unit.
 
 Every unit is its own netlist instance, never one instance with `m=N`. The kit draws one mismatch sample per instance, so a shared instance would give every unit the same draw.
 
