@@ -25,6 +25,9 @@ LI_SURROUND = 0.08
 VIA = 0.32
 DRAIN_CLEARANCE = 0.6
 STRAP_REACH = 0.4
+BAR_CLEARANCE = 0.05
+TIE_DROP = 0.3
+TIE_WIDTH = 0.2
 
 
 @dataclass(frozen=True)
@@ -112,7 +115,7 @@ class UnitDevice(Primitive):
         return edges[0::2], edges[1::2]
 
     def gate_end(self, left):
-        return left + self.device_width - STRIPE_INSET - STRIPE_WIDTH - 0.05
+        return left + self.device_width - STRIPE_INSET - STRIPE_WIDTH - BAR_CLEARANCE
 
     def layout(self):
         """Wiring shapes in groups, and the port labels."""
@@ -149,9 +152,9 @@ class UnitDevice(Primitive):
             if drain == "vss":
                 shapes += [box("m1", x, middle, x + STRIPE_WIDTH, STRIPE_BOTTOM + STRAP_REACH)
                            for x in drains]
-                shapes.append(box("m1", sources[0], stripe_top - 0.3,
-                                  sources[0] + STRIPE_WIDTH + 0.2, gate_top))
-                shapes.append(box("m1", sources[0] + STRIPE_WIDTH + 0.05, gate_bottom,
+                shapes.append(box("m1", sources[0], stripe_top - TIE_DROP,
+                                  sources[0] + STRIPE_WIDTH + TIE_WIDTH, gate_top))
+                shapes.append(box("m1", sources[0] + STRIPE_WIDTH + BAR_CLEARANCE, gate_bottom,
                                   self.gate_end(left), gate_top))
                 groups.append((f"Tie {name} off", shapes))
                 continue
@@ -166,7 +169,7 @@ class UnitDevice(Primitive):
             labels.append(Label(drain, "metal2", bar, self.ports.index(drain) + 1, "signal"))
 
         units = [left for name, drain, left in devices if drain != "vss"]
-        gate = box("m1", units[0] + STRIPE_INSET + STRIPE_WIDTH + 0.05, gate_bottom,
+        gate = box("m1", units[0] + STRIPE_INSET + STRIPE_WIDTH + BAR_CLEARANCE, gate_bottom,
                    self.gate_end(units[-1]), gate_top)
         groups.append(("Join the unit gates", [gate]))
         labels.append(Label("g", "metal1", gate, self.ports.index("g") + 1, "signal"))
