@@ -80,20 +80,12 @@ class UnitDevice(Primitive):
 
     def transistors(self):
         """Every finger of every unit and dummy, from left to right."""
-        def device(name, drain, gate):
-            if self.fingers == 1:
-                return [Transistor(name, self.device, drain, gate, "vss", "vss", self.width, self.length)]
-            return [Transistor(f"{name}_f{finger}", self.device, drain, gate, "vss", "vss",
-                               self.width, self.length)
-                    for finger in range(1, self.fingers + 1)]
-
         row = []
-        for index in range(1, self.dummies + 1):
-            row += device(f"dummy_l{index}", "vss", "vss")
-        for index in range(1, self.count + 1):
-            row += device(f"u{index}", f"d{index}", "g")
-        for index in range(1, self.dummies + 1):
-            row += device(f"dummy_r{index}", "vss", "vss")
+        for name, drain, _ in self.devices():
+            gate = "vss" if drain == "vss" else "g"
+            names = [name] if self.fingers == 1 else [f"{name}_f{finger}" for finger in range(1, self.fingers + 1)]
+            row += [Transistor(finger, self.device, drain, gate, "vss", "vss", self.width, self.length)
+                    for finger in names]
         return row
 
     def devices(self):
