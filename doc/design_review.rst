@@ -36,9 +36,13 @@ the work will build it.
        table was rebuilt from simulated levels that include body effect.
        Wider switches were rejected because of the 0.2 pF output capacitance
        budget.
-     - Not built yet. The ``cell_dc`` rows ``cell_output_resistance`` and
-       ``cell_compliance`` at all six corners come with the switched current
-       cell, and the cascode sizing procedure with sizing as code.
+     - The ``cell_dc`` testbench drives the on gate at the supply and the off
+       gate at 0.9 V, and runs the rows ``cell_output_resistance`` and
+       ``cell_compliance`` on the extracted ``current_cell`` at all six
+       corners. It also prints the switch source and unit drain voltages at
+       the minimum output, so the headroom can be read at every corner. The
+       cascode sizing procedure is not built yet and comes with sizing as
+       code.
    * - R2. A unit-size LVT diode cannot bias the native cascode
      - Serious
      - A diode-connected 1.5/6 µm ``nfet_01v8_lvt`` at 2.5 µA sits at 0.73 V
@@ -53,9 +57,13 @@ the work will build it.
        Each reference unit has its own native cascode at that gate voltage
        and takes its gate from the cascode drain (section 4.2.3), so the
        reference units run at the Vds of the cells.
-     - Not built yet. The ``mirror_dc`` row ``mirror_accuracy`` at all six
-       corners comes with the cascoded current mirror, and the cascode sizing
-       procedure with sizing as code.
+     - The ``cascode_mirror`` primitive sets the cascode gate from a stack of
+       four native devices (W/L = 0.5/0.9 µm) fed with one unit current from
+       a PMOS mirror, and its reference units take their gate from their
+       cascode drains. The ``mirror_dc`` row ``mirror_accuracy`` runs on the
+       extracted ``cascode_mirror`` at all six corners, and ``cell_dc``
+       prints the cascode gate and unit drain voltages. The cascode sizing
+       procedure is not built yet and comes with sizing as code.
    * - R3. The 18 × 18 array cannot hold the units or put one at the centre
      - Moderate
      - The 255 source units and 4 reference units need 259 positions, but an

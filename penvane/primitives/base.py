@@ -19,9 +19,19 @@ _environment = jinja2.Environment(
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
+# Magic's device generator rounds every width and length to 10 nm
+GRID = 0.01
+
 
 class ParameterError(ValueError):
     pass
+
+
+def check_grid(**sizes):
+    """Refuse a size that is not a whole number of grid steps."""
+    for name, value in sizes.items():
+        if abs(value / GRID - round(value / GRID)) > 1e-6:
+            raise ParameterError(f"{name}={value} um is off the {GRID * 1000:g} nm grid")
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,8 @@
 from dataclasses import dataclass
 
 from penvane.kit import DEFAULT_KIT
-from penvane.primitives.base import ParameterError, Primitive, Transistor
+from penvane.primitives.base import ParameterError, Primitive, Transistor, check_grid
+from penvane.primitives.geometry import Device, Drawing, Label, Shape
 
 # Offsets of Magic's MOS generator with the gate contact on top (um)
 CONTACT_REGION = 0.29
@@ -31,24 +32,6 @@ TIE_WIDTH = 0.2
 
 
 @dataclass(frozen=True)
-class Shape:
-    layer: str
-    left: float
-    bottom: float
-    right: float
-    top: float
-
-
-@dataclass(frozen=True)
-class Label:
-    text: str
-    layer: str
-    shape: Shape
-    index: int
-    use: str
-
-
-@dataclass(frozen=True)
 class UnitDevice(Primitive):
     """A row of unit transistors with a common gate, each with its own drain, and dummies at the ends."""
 
@@ -67,6 +50,7 @@ class UnitDevice(Primitive):
         if self.device not in DEVICES:
             raise ParameterError(f"{self.device}: a unit row is drawn with {' or '.join(DEVICES)} only")
         kit.check_size(self.device, self.width, self.length)
+        check_grid(width=self.width, length=self.length)
         if not 1 <= self.fingers <= 16:
             raise ParameterError(f"fingers={self.fingers}: a unit has 1 to 16 fingers")
         if not 1 <= self.count <= 64:
@@ -122,8 +106,8 @@ class UnitDevice(Primitive):
         first = devices[0][2]
         last = devices[-1][2] + self.device_width
 
-        def box(layer, left, bottom, right, top):
-            return Shape(layer, round(left, 3), round(bottom, 3), round(right, 3), round(top, 3))
+        def box(layer, left, bottom, right, top, net="vss"):
+            return Shape(layer, round(left, 3), round(bottom, 3), round(right, 3), round(top, 3), net)
 
         groups = []
         tap = box("psc", first + TAP_INSET, middle - CONTACT / 2, last - TAP_INSET, middle + CONTACT / 2)
@@ -153,20 +137,35 @@ class UnitDevice(Primitive):
 
             centres = [x + STRIPE_WIDTH / 2 for x in drains]
             for centre in centres:
-                shapes.append(box("via1", centre - VIA / 2, stripe_top - VIA, centre + VIA / 2, stripe_top))
-                shapes.append(box("m2", centre - VIA / 2, stripe_top - VIA, centre + VIA / 2, top))
-            bar = box("m2", centres[0] - VIA / 2, top - VIA, centres[-1] + VIA / 2, top)
+                shapes.append(box("via1", centre - VIA / 2, stripe_top - VIA, centre + VIA / 2, stripe_top,
+                                  drain))
+                shapes.append(box("m2", centre - VIA / 2, stripe_top - VIA, centre + VIA / 2, top, drain))
+            bar = box("m2", centres[0] - VIA / 2, top - VIA, centres[-1] + VIA / 2, top, drain)
             shapes.append(bar)
             groups.append((f"Wire {name}", shapes))
             labels.append(Label(drain, "metal2", bar, self.ports.index(drain) + 1, "signal"))
 
         units = [left for name, drain, left in devices if drain != "vss"]
         gate = box("m1", units[0] + STRIPE_INSET + STRIPE_WIDTH + BAR_CLEARANCE, gate_bottom,
-                   self.gate_end(units[-1]), gate_top)
+                   self.gate_end(units[-1]), gate_top, "g")
         groups.append(("Join the unit gates", [gate]))
         labels.append(Label("g", "metal1", gate, self.ports.index("g") + 1, "signal"))
         labels.append(Label("vss", "metal1", rail, self.ports.index("vss") + 1, "ground"))
         return groups, labels
+
+    def drawing(self):
+        """The row as placed devices and wiring, for cells that build on it."""
+        if self.fingers != 1:
+            raise ParameterError(f"fingers={self.fingers}: only a row of one-finger units can be built on")
+        drawing = Drawing()
+        for name, drain, left in self.devices():
+            gate = "vss" if drain == "vss" else "g"
+            drawing.place(Device(name, self.device, self.width, self.length, left, 0.0, drain, gate,
+                                 "vss", "vss"))
+        groups, _ = self.layout()
+        for title, shapes in groups:
+            drawing.group(title, shapes)
+        return drawing
 
     def context(self):
         values = super().context()

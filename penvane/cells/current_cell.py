@@ -1,0 +1,91 @@
+# Switched current cell and its parts
+from dataclasses import dataclass
+
+from penvane.kit import DEFAULT_KIT
+from penvane.primitives.base import ParameterError
+from penvane.primitives.cascode_mirror import CascodeMirror
+from penvane.primitives.drawn import DrawnPrimitive
+from penvane.primitives.geometry import VIA, Drawing, box, via1
+from penvane.primitives.switch_pair import SwitchPair
+
+# Rise of the switch row above the mirror's output pad (um)
+SWITCH_ROW_RISE = 1.6
+
+# Search for a free column for the vss strap (um)
+STRAP_STEP = 0.1
+STRAP_SEARCH = 200
+
+
+@dataclass(frozen=True)
+class CurrentCell(DrawnPrimitive):
+    """One source of the mirror steered by a switch pair, with the mirror's reference and bias."""
+
+    name: str
+    mirror: CascodeMirror
+    pair: SwitchPair
+    kit: str = DEFAULT_KIT
+
+    def validate(self, kit):
+        if self.mirror.kit != self.kit or self.pair.kit != self.kit:
+            raise ParameterError("the mirror, the switch pair and the cell must use one kit")
+
+    @property
+    def ports(self):
+        return ("outp", "outn", "gp", "gn", "iref", "vdda", "vss")
+
+    def title(self):
+        return (f"{self.name}: {self.mirror.ratio} unit source of {self.mirror.name} "
+                f"steered by {self.pair.name}")
+
+    def draw(self):
+        drawing = Drawing()
+        mirror = drawing.merge(self.mirror.drawing, nets={"out": "cs"})
+
+        # Centre the switch sources over the output cascode
+        pair = self.pair.drawing
+        source = next(label.shape for label in pair.labels if label.text == "cs")
+        pad = mirror["out"]
+        drop = round((pad.left + pad.right) / 2, 3)
+        dx = round(drop - (source.left + source.right) / 2, 3)
+        rail = next(label.shape for label in pair.labels if label.text == "vss")
+        dy = round(pad.top + SWITCH_ROW_RISE - rail.bottom, 3)
+        switches = drawing.merge(pair, dx, dy, prefix="sw_")
+        join = switches["cs"]
+        drawing.group("Join the output cascode to the switches", [
+            box("m2", drop - VIA / 2, pad.bottom, drop + VIA / 2, join.bottom + VIA, "cs"),
+            via1(drop, join.bottom + VIA / 2, "cs"),
+        ])
+
+        # Strap the switch row's rail to the mirror's at the first free column to its left
+        upper = switches["vss"]
+        ground = mirror["vss"]
+        level = (upper.bottom + upper.top) / 2
+        floor = (ground.bottom + ground.top) / 2
+        strap = None
+        for step in range(STRAP_SEARCH):
+            column = round(upper.left + VIA - step * STRAP_STEP, 3)
+            shapes = [via1(column, level, "vss"),
+                      box("m2", column - VIA / 2, floor - VIA / 2, column + VIA / 2, level + VIA / 2, "vss"),
+                      via1(column, floor, "vss"),
+                      box("m1", column - VIA / 2, upper.bottom, upper.left + VIA, upper.top, "vss")]
+            if all(drawing.fits(shape) for shape in shapes):
+                strap = shapes
+                break
+        if strap is None:
+            raise ParameterError("no free column for the vss strap of the switch row")
+        drawing.group("Strap the switch row to vss", strap)
+
+        index = {port: position + 1 for position, port in enumerate(self.ports)}
+        for port in ("outp", "outn", "gp", "gn"):
+            drawing.label(port, "metal2" if port.startswith("out") else "metal1", switches[port], index[port])
+        drawing.label("iref", "metal1", mirror["iref"], index["iref"])
+        drawing.label("vdda", "metal1", mirror["vdda"], index["vdda"], "power")
+        drawing.label("vss", "metal1", mirror["vss"], index["vss"], "ground")
+        return drawing
+
+
+CASCODE_MIRROR = CascodeMirror(name="cascode_mirror")
+
+SWITCH_PAIR = SwitchPair(name="switch_pair")
+
+CURRENT_CELL = CurrentCell(name="current_cell", mirror=CASCODE_MIRROR, pair=SWITCH_PAIR)

@@ -24,7 +24,7 @@ The build and the sign-off need these tools on `PATH`, and `PDK_ROOT` pointing a
 | ngspice | Testbenches and the library's own simulations |
 | netgen | LVS |
 | KLayout | The kit's DRC deck |
-| Python 3.11 | The library, with jinja2, numpy and pytest from PyPI |
+| Python 3.11 | The library, with jinja2, numpy, spicelib and pytest from PyPI |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which holds every figure not yet met and every cell, fault and view not yet built.
 
@@ -33,10 +33,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Path | Contents |
 |---|---|
 | `penvane/kit.py` | Kit paths from `$PDK_ROOT` and the model bins of each device |
-| `penvane/primitives/` | One parameter set per file, with its templates in `penvane/templates/` |
+| `penvane/primitives/` | One parameter set per file, with its templates in `penvane/templates/`, and the placement and wiring geometry that they share |
 | `penvane/cells/` | Circuit cells drawn from the primitives |
 | `penvane/measure/` | The testbenches' own measurements |
 | `benches/` | Sign-off testbenches |
+| `tests/faults/` | Patches that plant the specification's faults in a copy of the project |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `views/spice/` | Committed netlists |
 | `doc/` | Design review table, trials and reports |
@@ -47,13 +48,72 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|---|
 | `unit_row` | Four `nfet_01v8_lvt` units (W = 1.5 µm, L = 6 µm) with one dummy at each end and a substrate tap under the `vss` rail | `d1` to `d4` (drains, metal2), `g` (common gate, metal1), `vss` (sources, dummies and substrate, metal1) |
 | `unit_row_f2` | The same row with each unit drawn as two fingers of W = 0.75 µm | As `unit_row` |
+| `cascode_mirror` | Four reference units and one output unit in a unit row, each with its own native cascode, and the cascode gate bias | `iref` (reference input and unit gates), `out` (output cascode drain, metal2), `vcas` (cascode gate), `vdda`, `vss` |
+| `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
+| `current_cell` | The 1 LSB switched current cell: `cascode_mirror` with its output cascode driving `switch_pair` | `outp`, `outn`, `gp`, `gn`, `iref`, `vdda`, `vss` |
 
-`unit_row_f2` passes DRC, LVS and extraction in the sign-off run. No testbench measures it yet, and its figures come with the sizing of the unit.
+`unit_row_f2` and `switch_pair` pass DRC, LVS and extraction in the sign-off run. No testbench measures them on their own. The switch pair is measured inside `current_cell`.
 
 Every unit is its own netlist instance, never one instance with `m=N`. The kit draws one mismatch sample per instance, so a shared instance would give every unit the same draw.
+
+### Cascoded current mirror
+
+The mirror is the low-voltage cascode of *High-Speed Design of High-Resolution DACs*, section 4.2.3. The reference current (10 µA into `iref`) flows through four reference units, each under its own native cascode (`nfet_03v3_nvt`, W/L = 0.5/0.5 µm). The unit gates are taken from the cascode drains, so the reference units run at the same drain voltage as the output unit. The reference units sit two on each side of the output unit, and a dummy unit closes each end of the row.
+
+The cascode gate `vcas` must sit about 0.45 V above ground, and it must follow the native threshold over the corners. A unit-size bias unit copies one unit current into a PMOS mirror (`pfet_01v8`, W/L = 1/2 µm), which feeds a stack of four native devices (W/L = 0.5/0.9 µm) with their gates at the stack's top. The top of the stack is `vcas`. The output cascode then holds the unit drain between 0.33 V and 0.50 V at the six corners, as the headroom table under Results shows. The bias branch draws 5 µA besides the reference current.
+
+| Parameter | Default | Limits |
+|---|---|---|
+| `unit_device`, `unit_width`, `unit_length` | `nfet_01v8_lvt`, 1.5 µm, 6 µm | `nfet_01v8_lvt` or `nfet_01v8`, inside the kit's model bins |
+| `cascode_device`, `cascode_width`, `cascode_length` | `nfet_03v3_nvt`, 0.5 µm, 0.5 µm | The native device only, L from 0.5 µm to 0.908 µm and W from 0.42 µm |
+| `references` | 4 | 2, 4, 6 or 8 |
+| `ratio` | 1 | 1 to 8 output units, each with its own cascode |
+| `replicas`, `replica_length` | 4, 0.9 µm | 1 to 6 native devices of the cascode width |
+| `bias_device`, `bias_width`, `bias_length` | `pfet_01v8`, 1 µm, 2 µm | Inside the kit's model bins |
+
+### Layout
+
+Each drawn cell places Magic's sky130 device generators with one finger and the gate contact on top, and wires them in the same Python code that lists the netlist devices. Sources and drains leave the devices on metal2 stubs, and rails run on metal1 over tap strips. Before anything is written, the drawing is checked for metal of two nets that touches or sits closer than 0.14 µm and for a net whose metal falls apart into pieces. A fault that must reach LVS can therefore only be planted in the layout template or in an untagged shape, as the two patches in `tests/faults/` do.
 
 ## Testbenches
 
 | Testbench | Figure | How it is measured |
 |---|---|---|
 | `unit_mc` | `iunit_ua` | Gates at 0.735 V (2.5 µA at tt) and drains at 0.35 V, current of unit 1 over 30 mismatch samples |
+| `mirror_dc` | `ratio_error_pct` | 10 µA into `iref`, output swept from 0.5 V to the supply in 5 mV steps, largest of \|Iout × 4 / Iref − 1\| |
+| `cell_dc` | `rout_mohm`, `compliance_v` | On gate at the supply, off gate at 0.9 V. The output is swept from 0 V to the supply. The compliance is the lowest output from which the current stays within 0.1 % of its value at the supply. The output resistance is taken from an AC point at 1 Hz at the minimum output, 0.319 V below the supply. The bench also prints `cs_v`, `unit_drain_v`, `vcas_v` and `cascode_vds_v` at the minimum output |
+| `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
+
+The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.
+
+## Planted faults
+
+The sign-off applies each patch to a copy of the project, rebuilds the cells it touches, and requires that a check which passed now fails.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `cascode_gate_open` | The layout template leaves out the bar that joins the cascode gates | `lvs` of `cascode_mirror` and `current_cell` |
+| `output_short` | An untagged metal2 bridge joins the `outp` and `outn` pads of the switch pair | `lvs` of `switch_pair` and `current_cell` |
+
+## Results
+
+The figures below come from `make signoff` on the extracted netlists with R and C, run on 2026-12-19. The worst corner is named in each row.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| `unit_matching` | σ/mean at most 1.5 % | 1.07 % | tt, 30 samples |
+| `mirror_accuracy` | at most 2 % | 0.51 % | sf_cold |
+| `cell_output_resistance` | at least 200 MΩ | 552 MΩ | ss_hot |
+| `cell_compliance` | at most 1.05 V | 0.744 V | ff_cold |
+| `switch_timing_spread` | σ at most 20 ps | 6.7 ps | tt, 30 samples |
+
+| Corner | Cascode gate (V) | Unit drain (V) | Switch source (V) | Cascode Vds (V) |
+|---|---|---|---|---|
+| tt | 0.441 | 0.435 | 0.736 | 0.301 |
+| ss_hot | 0.495 | 0.446 | 0.618 | 0.172 |
+| ss_cold | 0.447 | 0.337 | 0.564 | 0.227 |
+| ff_cold | 0.384 | 0.405 | 0.841 | 0.437 |
+| sf_cold | 0.271 | 0.331 | 0.734 | 0.403 |
+| fs_hot | 0.567 | 0.495 | 0.734 | 0.238 |
+
+The headroom table comes from `cell_dc` at the minimum output, run with `signoff sim signoff/cells.toml cell_dc --corner NAME` on the same extracted netlist.
