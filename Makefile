@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all build netlists signoff test views clean
+.PHONY: all build netlists signoff check-rings gradients test views clean
 
 all: signoff
 
@@ -28,7 +28,15 @@ views: netlists
 	mkdir -p views/spice
 	cp build/spice/*.spice views/spice/
 
-signoff: build
+# Require every guard ring's tap to close on its own
+check-rings:
+	$(VENV_PYTHON) -m penvane.checks.ring build/gds
+
+# Write the gradient figures of every switching sequence
+gradients: $(VENV)/installed
+	$(VENV_PYTHON) -m penvane.primitives.sequences > doc/array_gradients.md
+
+signoff: build check-rings
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

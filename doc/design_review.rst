@@ -75,9 +75,12 @@ the work will build it.
        the 30 spare positions are filled with dummies in point-symmetric
        pairs. The generator refuses an array that is too small for its
        sources.
-     - Not built yet. A test of the array parameter set that counts the
-       positions and rejects a 16 × 16 core, and the LVS of the array, come
-       with the common-centroid unit array.
+     - ``tests/test_sequences.py`` counts the positions of every sequence
+       in the 17 × 17 core and rejects a 16 × 16 and a 15 × 15 core.
+       ``tests/test_centroid_array.py`` counts the devices of each source in
+       the ``unit_array`` netlist. The sign-off runs DRC and LVS of
+       ``unit_array`` and its ``array_dc`` row ``array_systematic_error`` at
+       all six corners on the extracted array.
    * - R4. Codes launched at the falling edge race the closing latch
      - Moderate
      - The latch closes at the falling edge through a clock buffer and a
@@ -116,10 +119,14 @@ the work will build it.
      - The tap diffusion of every ring must close on its own, and the
        strapping is checked as a separate rule. The planted gap is cut in
        the tap under a mesh strap.
-     - Not built yet. The tests of the ring-continuity check (a tap-only gap
-       of one grid step on each side) and the planted fault
-       ``guard_ring_gap`` come with the guard rings and the ring-continuity
-       check.
+     - ``penvane/checks/ring.py`` clips each layer to the ring's band and
+       requires the tap on its own, and then the local interconnect on its
+       own, to form one closed loop around the enclosed box.
+       ``tests/test_ring_check.py`` cuts a tap-only gap of one 5 nm grid
+       step on each side under continuous metal, a gap under a metal1 mesh
+       strap and an extra island, and each fails. The planted fault
+       ``guard_ring_gap`` cuts the ``unit_array`` ring's tap under the metal1
+       join of a tap strip, and ``make check-rings`` reports it.
    * - R7. The trim search truncated, and scaled sinks do not track the unit
      - Moderate
      - The MSB-first search kept a bit while the current stayed below the

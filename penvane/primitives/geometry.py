@@ -73,6 +73,33 @@ class Label:
     use: str
 
 
+@dataclass(frozen=True)
+class Ring:
+    """Guard ring of kind "p" or "n" with its enclosed and outer boxes (left, bottom, right, top in um)."""
+
+    kind: str
+    inner: tuple
+    outer: tuple
+
+    def __post_init__(self):
+        if self.kind not in ("p", "n"):
+            raise ValueError(f'ring kind must be "p" or "n", not {self.kind!r}')
+        for field in ("inner", "outer"):
+            box = tuple(float(value) for value in getattr(self, field))
+            if len(box) != 4 or box[0] >= box[2] or box[1] >= box[3]:
+                raise ValueError(f"ring {field} must be (left, bottom, right, top), not {box!r}")
+            object.__setattr__(self, field, box)
+        inside = [self.outer[0] < self.inner[0], self.outer[1] < self.inner[1],
+                  self.inner[2] < self.outer[2], self.inner[3] < self.outer[3]]
+        if not all(inside):
+            raise ValueError(f"ring outer {self.outer} does not strictly contain {self.inner}")
+
+    @property
+    def name(self):
+        corners = ", ".join(f"{value:g}" for value in self.inner)
+        return f"{self.kind} ring around ({corners})"
+
+
 def box(layer, left, bottom, right, top, net=""):
     if right <= left or top <= bottom:
         raise ParameterError(f"empty {layer} box {left}, {bottom}, {right}, {top}")

@@ -11,6 +11,8 @@ You need two commands on a fresh machine:
 | `make` | Creates `.venv`, installs the Python packages, writes every netlist and layout into `build/` and runs `signoff run` on `signoff/cells.toml` and `signoff/dac8.toml` |
 | `make test` | Creates `.venv`, installs the Python packages and runs the tests |
 
+`make check-rings` runs the ring-continuity check on every built layout, and `make signoff` runs it before the sign-off. `make gradients` writes the gradient figures of every switching sequence to `doc/array_gradients.md`.
+
 `make views` copies the freshly written netlists over the committed ones in `views/spice/`. The sign-off compares the two, so run it after you change a parameter set.
 
 ## Tools
@@ -24,7 +26,7 @@ The build and the sign-off need these tools on `PATH`, and `PDK_ROOT` pointing a
 | ngspice | Testbenches and the library's own simulations |
 | netgen | LVS |
 | KLayout | The kit's DRC deck |
-| Python 3.11 | The library, with jinja2, numpy, spicelib and pytest from PyPI |
+| Python 3.11 | The library, with jinja2, numpy, spicelib, klayout and pytest from PyPI |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which holds every figure not yet met and every cell, fault and view not yet built.
 
@@ -36,6 +38,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `penvane/primitives/` | One parameter set per file, with its templates in `penvane/templates/`, and the placement and wiring geometry that they share |
 | `penvane/cells/` | Circuit cells drawn from the primitives |
 | `penvane/measure/` | The testbenches' own measurements |
+| `penvane/checks/` | The ring-continuity check |
 | `benches/` | Sign-off testbenches |
 | `tests/faults/` | Patches that plant the specification's faults in a copy of the project |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
@@ -51,6 +54,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `cascode_mirror` | Four reference units and one output unit in a unit row, each with its own native cascode, and the cascode gate bias | `iref` (reference input and unit gates), `out` (output cascode drain, metal2), `vcas` (cascode gate), `vdda`, `vss` |
 | `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
 | `current_cell` | The 1 LSB switched current cell: `cascode_mirror` with its output cascode driving `switch_pair` | `outp`, `outn`, `gp`, `gn`, `iref`, `vdda`, `vss` |
+| `unit_array` | The DAC's 19 × 19 array of `nfet_01v8_lvt` units (W = 1.5 µm, L = 6 µm) in the `hierarchical` sequence, with a p+ guard ring and a tap strip under every row | `u1` to `u7`, `b16`, `b8`, `b4`, `b2`, `b1`, `ref1` to `ref4` (drains, metal3), `g` (gates, metal2), `vss` (metal1) |
 
 `unit_row_f2` and `switch_pair` pass DRC, LVS and extraction in the sign-off run. No testbench measures them on their own. The switch pair is measured inside `current_cell`.
 
@@ -71,6 +75,24 @@ The cascode gate `vcas` must sit about 0.45 V above ground, and it must follow t
 | `replicas`, `replica_length` | 4, 0.9 µm | 1 to 6 native devices of the cascode width |
 | `bias_device`, `bias_width`, `bias_length` | `pfet_01v8`, 1 µm, 2 µm | Inside the kit's model bins |
 
+### Unit array and switching sequences
+
+The array holds a 17 × 17 core inside a ring of dummy units. The core holds the 255 units of the seven unary sources of 32 units and the binary sources of 16, 8, 4, 2 and 1 units, the four reference units of the bias mirror and 30 dummies. The LSB unit `b1` takes the centre and the reference units take the cross around it. A named sequence maps every position to a source, and the netlist and the layout are both written from that map.
+
+| Sequence | Placement |
+|---|---|
+| `rowwise` | Each source fills the core row by row, as a poor reference |
+| `centroid` | Each source is split into four quarters that are images of each other under a quarter turn about the centre (`b2` into two point-symmetric halves), so no source has a linear gradient error |
+| `hierarchical` | The `centroid` places, with the switching order of the unary sources chosen by exhaustive search to keep the accumulated quadratic gradient error of every thermometer code smallest |
+
+The generator refuses an even core, a core too small for its units, and a source weight that the sequence cannot split. `doc/array_gradients.md` lists each source's centroid offset and its error under unit linear and quadratic gradients for all three sequences.
+
+Every unit's drain is taken by a metal1 jumper over its own gate to a metal2 track of its source, which runs up its column. Each column holds one track for each source present in it. The tracks of a source end on its own metal3 bus above the array, which carries its port label. The source stripes go down to a metal1 rail over a tap strip under every row, and metal2 straps in every column gap join the rails into a ground mesh. The tap strips belong to the guard ring and join its metal1 at both ends.
+
+### Guard ring
+
+The `guard_ring` primitive draws a p+ tap ring in the substrate or an n+ tap ring in an n-well around an enclosed box, strapped with local interconnect and metal1, with tap strips across the box at a given pitch. It refuses a box whose middle lies more than 15 µm from a tap. The ring-continuity check (`python -m penvane.checks.ring build/gds`) reads each built GDS with KLayout, clips the tap to the ring's band and requires it, on its own, to form one closed loop around the enclosed box. The local interconnect of the ring is checked the same way as a separate rule. A gap in the tap under continuous metal therefore fails, and the check reports it as a ring gap.
+
 ### Layout
 
 Each drawn cell places Magic's sky130 device generators with one finger and the gate contact on top, and wires them in the same Python code that lists the netlist devices. Sources and drains leave the devices on metal2 stubs, and rails run on metal1 over tap strips. Before anything is written, the drawing is checked for metal of two nets that touches or sits closer than 0.14 µm and for a net whose metal falls apart into pieces. A fault that must reach LVS can therefore only be planted in the layout template or in an untagged shape, as the two patches in `tests/faults/` do.
@@ -82,6 +104,7 @@ Each drawn cell places Magic's sky130 device generators with one finger and the 
 | `unit_mc` | `iunit_ua` | Gates at 0.735 V (2.5 µA at tt) and drains at 0.35 V, current of unit 1 over 30 mismatch samples |
 | `mirror_dc` | `ratio_error_pct` | 10 µA into `iref`, output swept from 0.5 V to the supply in 5 mV steps, largest of \|Iout × 4 / Iref − 1\| |
 | `cell_dc` | `rout_mohm`, `compliance_v` | On gate at the supply, off gate at 0.9 V. The output is swept from 0 V to the supply. The compliance is the lowest output from which the current stays within 0.1 % of its value at the supply. The output resistance is taken from an AC point at 1 Hz at the minimum output, 0.319 V below the supply. The bench also prints `cs_v`, `unit_drain_v`, `vcas_v` and `cascode_vds_v` at the minimum output |
+| `array_dc` | `systematic_error_lsb` | Gates at 0.735 V and every drain at 0.35 V, no mismatch. The figure is the largest deviation of a source from its weight times the mean unit, in LSB |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.
@@ -94,10 +117,12 @@ The sign-off applies each patch to a copy of the project, rebuilds the cells it 
 |---|---|---|
 | `cascode_gate_open` | The layout template leaves out the bar that joins the cascode gates | `lvs` of `cascode_mirror` and `current_cell` |
 | `output_short` | An untagged metal2 bridge joins the `outp` and `outn` pads of the switch pair | `lvs` of `switch_pair` and `current_cell` |
+| `array_spacing` | The second column of the unit array moves 0.4 µm to the left, so its diffusion sits 0.2 µm from the first column's | `drc` of `unit_array` |
+| `guard_ring_gap` | The tap of the array's guard ring is cut for 10 nm under the metal1 join of a tap strip, while its local interconnect and metal1 stay closed | `make check-rings`, which reports a ring gap |
 
 ## Results
 
-The figures below come from `make signoff` on the extracted netlists with R and C, run on 2026-12-19. The worst corner is named in each row.
+The figures below come from `make signoff` on the extracted netlists with R and C, run on 2026-12-19. The worst corner is named in each row. The `unit_array` figure includes the drop in its ground mesh, because the extracted array carries the resistance of its rails and straps.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -106,6 +131,7 @@ The figures below come from `make signoff` on the extracted netlists with R and 
 | `cell_output_resistance` | at least 200 MΩ | 552 MΩ | ss_hot |
 | `cell_compliance` | at most 1.05 V | 0.744 V | ff_cold |
 | `switch_timing_spread` | σ at most 20 ps | 6.7 ps | tt, 30 samples |
+| `array_systematic_error` | at most 0.1 LSB | 0.0042 LSB | ff_cold |
 
 | Corner | Cascode gate (V) | Unit drain (V) | Switch source (V) | Cascode Vds (V) |
 |---|---|---|---|---|
