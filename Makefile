@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all build netlists signoff check-rings gradients test views clean
+.PHONY: all build netlists signoff check-rings gradients sizing test views clean
 
 all: signoff
 
@@ -31,6 +31,13 @@ views: netlists
 # Require every guard ring's tap to close on its own
 check-rings:
 	$(VENV_PYTHON) -m penvane.checks.ring build/gds
+
+# Run the four sizing procedures and write their reports to doc/sizing
+SIZING := unit_area cascode switch_timing gates
+sizing: $(VENV)/installed
+	@for procedure in $(SIZING); do \
+		$(VENV_PYTHON) -m penvane.sizing.$$procedure || exit 1; \
+	done
 
 # Write the gradient figures of every switching sequence
 gradients: $(VENV)/installed

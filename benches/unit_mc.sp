@@ -1,6 +1,6 @@
 unit_mc: one unit of unit_row at forced Vgs and Vds
-* Vgs gives 2.5 uA at tt; Vds is the unit drain level under the cascode
-.param vgs=0.735 vds=0.35
+* Vgs gives 2.5 uA at tt in the unit of doc/sizing/unit_area.md; Vds is the unit drain level under the cascode
+.param vgs=0.676 vds=0.35
 
 xrow d1 d2 d3 d4 g 0 unit_row
 vg g 0 {vgs}

@@ -41,8 +41,11 @@ the work will build it.
        ``cell_compliance`` on the extracted ``current_cell`` at all six
        corners. It also prints the switch source and unit drain voltages at
        the minimum output, so the headroom can be read at every corner. The
-       cascode sizing procedure is not built yet and comes with sizing as
-       code.
+       cascode procedure (``penvane/sizing/cascode.py``) requires the unit,
+       the cascode and the on switch to keep 50 mV beyond their BSIM
+       saturation voltage at the minimum output at every corner, and
+       ``tests/test_sizing_cascode.py`` checks its levels against the
+       ``cell_dc`` testbench.
    * - R2. A unit-size LVT diode cannot bias the native cascode
      - Serious
      - A diode-connected 1.5/6 µm ``nfet_01v8_lvt`` at 2.5 µA sits at 0.73 V
@@ -58,12 +61,13 @@ the work will build it.
        and takes its gate from the cascode drain (section 4.2.3), so the
        reference units run at the Vds of the cells.
      - The ``cascode_mirror`` primitive sets the cascode gate from a stack of
-       four native devices (W/L = 0.5/0.9 µm) fed with one unit current from
-       a PMOS mirror, and its reference units take their gate from their
-       cascode drains. The ``mirror_dc`` row ``mirror_accuracy`` runs on the
-       extracted ``cascode_mirror`` at all six corners, and ``cell_dc``
-       prints the cascode gate and unit drain voltages. The cascode sizing
-       procedure is not built yet and comes with sizing as code.
+       native devices fed with one unit current from a PMOS mirror, and its
+       reference units take their gate from their cascode drains. The
+       cascode procedure chose the stack (five devices of W/L = 1/0.9 µm)
+       and the cascode (1/0.5 µm) from twelve candidates at the six corners.
+       The ``mirror_dc`` row ``mirror_accuracy`` runs on the extracted
+       ``cascode_mirror`` at all six corners, and ``cell_dc`` prints the
+       cascode gate and unit drain voltages.
    * - R3. The 18 × 18 array cannot hold the units or put one at the centre
      - Moderate
      - The 255 source units and 4 reference units need 259 positions, but an
@@ -210,7 +214,11 @@ the work will build it.
        rejected by 41 %, or the unit area would have been doubled.
      - The pair fit is compared with √2 × 5.456 mV·µm × gm/Id, and the pair
        σ is divided by √2 before it is held to σ_unit.
-     - Not built yet. The unit-area sizing test comes with sizing as code.
+     - ``tests/test_sizing_unit_area.py`` runs 200 mismatch samples of a
+       1.5/6 µm pair and requires its σ(ΔI/I) within ±25 % of
+       √2 × 5.456 mV·µm × gm/Id / √(WL), which a missing √2 (41 %) fails.
+       The unit-area procedure fits the coefficient over its whole grid and
+       compares it with the same expression.
    * - R12. The SRD current was budgeted at the typical corner
      - Moderate
      - In two trial sizings the static current of the SRD at ff_cold was

@@ -98,10 +98,10 @@ EDGES = [
 
 # Edges inside the kit's bins that the drawing code cannot place yet, so the set is refused
 UNDRAWABLE = {
-    "replica_length=0.5": "the replica stack's ground drop on m2 clashes with the pbias drop",
-    "unit_length=0.15": "with short units the replica stack ends right of the p2 drain, "
-                        "so the m1 feed of the stack is an empty box",
-    "bias_length=0.15": "with a short bias length the diode tie of p1 overlaps its own vdda source on m1",
+    "unit_length=0.15": "with short units the bias mirror sits over the replica stack, so the metal1 feed "
+                        "from p2 to vcas crosses the stack's links",
+    "bias_length=0.15": "with a short bias mirror the metal1 feed from p2 to vcas crosses the ground of the "
+                        "replica stack",
 }
 
 

@@ -6,6 +6,7 @@ from dataclasses import replace
 import pytest
 
 from penvane.cells import CELLS
+from penvane.cells.sizes import UNIT_LENGTH, UNIT_WIDTH
 from penvane.cells.unit_array import UNIT_ARRAY
 from penvane.kit import KitError
 from penvane.primitives.base import ParameterError
@@ -51,7 +52,7 @@ def test_dac_array_counts():
 
 def test_dac_array_sizes():
     models = {(model, width, length) for _, _, _, _, _, model, width, length in instances(UNIT_ARRAY.spice())}
-    assert models == {("sky130_fd_pr__nfet_01v8_lvt", "1.5", "6")}
+    assert models == {("sky130_fd_pr__nfet_01v8_lvt", f"{UNIT_WIDTH:g}", f"{UNIT_LENGTH:g}")}
 
 
 def test_every_port_is_labelled_once():

@@ -330,3 +330,16 @@ def test_unknown_terminal_refused(name):
     device = Device("probe", "nfet_01v8_lvt", 1.0, 0.5, 0.0, 0.0, "d", "g", "s", "b")
     with pytest.raises(ParameterError, match="no terminal"):
         device.terminal(name)
+
+
+@pytest.mark.parametrize("gap, refused", [(0.29, True), (0.3, False), (0.0, True)])
+def test_devices_closer_than_the_spacing_refused(gap, refused):
+    drawing = Drawing()
+    first = drawing.place(Device("a", "nfet_01v8_lvt", 0.42, 0.15, 0.0, 0.0, "d", "g", "s", "b"))
+    drawing.place(Device("b", "nfet_01v8_lvt", 0.42, 0.15, first.extent[0] + gap, 0.0, "d", "g", "s", "b"))
+    print(f"{gap} um apart: {'refused' if refused else 'accepted'}")
+    if refused:
+        with pytest.raises(ParameterError, match="apart"):
+            drawing.check_devices()
+    else:
+        drawing.check_devices()

@@ -5,6 +5,7 @@ from dataclasses import replace
 import pytest
 
 from penvane.cells import CELLS, UNIT_ROW, UNIT_ROW_F2
+from penvane.cells.sizes import UNIT_LENGTH, UNIT_WIDTH
 from penvane.kit import KitError
 from penvane.primitives.base import ParameterError
 from penvane.primitives.unit_device import UnitDevice
@@ -19,9 +20,9 @@ def instances(netlist):
     return [line for line in netlist.splitlines() if line.startswith("x")]
 
 
-def test_unit_row_is_the_planned_unit():
+def test_unit_row_is_the_sized_unit():
     assert UNIT_ROW.device == "nfet_01v8_lvt"
-    assert (UNIT_ROW.width, UNIT_ROW.length) == (1.5, 6.0)
+    assert (UNIT_ROW.width, UNIT_ROW.length) == (UNIT_WIDTH, UNIT_LENGTH)
     assert UNIT_ROW.count == 4 and UNIT_ROW.dummies >= 1
 
 

@@ -1,6 +1,8 @@
 # Switched current cell and its parts
 from dataclasses import dataclass
 
+from penvane.cells.sizes import (CASCODE_LENGTH, CASCODE_WIDTH, REPLICA_LENGTH, REPLICAS, UNIT_LENGTH,
+                                 UNIT_WIDTH)
 from penvane.kit import DEFAULT_KIT
 from penvane.primitives.base import ParameterError
 from penvane.primitives.cascode_mirror import CascodeMirror
@@ -84,7 +86,9 @@ class CurrentCell(DrawnPrimitive):
         return drawing
 
 
-CASCODE_MIRROR = CascodeMirror(name="cascode_mirror")
+CASCODE_MIRROR = CascodeMirror(name="cascode_mirror", unit_width=UNIT_WIDTH, unit_length=UNIT_LENGTH,
+                               cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH,
+                               replicas=REPLICAS, replica_length=REPLICA_LENGTH)
 
 SWITCH_PAIR = SwitchPair(name="switch_pair")
 

@@ -4,8 +4,8 @@ from dataclasses import dataclass, replace
 from penvane.kit import DEFAULT_KIT
 from penvane.primitives.base import ParameterError, check_grid
 from penvane.primitives.drawn import DrawnPrimitive
-from penvane.primitives.geometry import (CONTACT_REGION, PMOS_DIFF_INSET, STRIPE_INSET, STRIPE_WIDTH,
-                                         VIA, Device, Drawing, Shape, box, via1, well_tap)
+from penvane.primitives.geometry import (CONTACT_REGION, METAL_SPACE, PMOS_DIFF_INSET, STRIPE_INSET,
+                                         STRIPE_WIDTH, VIA, Device, Drawing, Shape, box, via1, well_tap)
 from penvane.primitives.unit_device import UnitDevice
 
 UNIT_DEVICES = ("nfet_01v8_lvt", "nfet_01v8")
@@ -13,7 +13,7 @@ CASCODE_DEVICES = ("nfet_03v3_nvt",)
 BIAS_DEVICES = ("pfet_01v8",)
 
 # Rows above the units (um)
-CASCODE_ROW = 3.2
+CASCODE_RISE = 0.58
 CASCODE_GAP = 0.6
 BIAS_ROW_GAP = 2.6
 BIAS_GAP = 0.3
@@ -116,6 +116,7 @@ class CascodeMirror(DrawnPrimitive):
         gate_join = next(shape for title, shapes in units.groups if title == "Join the unit gates"
                          for shape in shapes).renamed(renamed)
         drain_top = max(shape.top for _, shapes in units.groups for shape in shapes if shape.layer == "m2")
+        cascode_row = round(drain_top + CASCODE_RISE, 3)
 
         # Place a cascode over every unit but the bias unit
         cascodes = []
@@ -127,19 +128,25 @@ class CascodeMirror(DrawnPrimitive):
             drain = "iref" if reference else "out"
             name = f"c{net[1:]}" if reference else f"cu{net[2:]}"
             cascodes.append(drawing.place(Device(name, self.cascode_device, self.cascode_width,
-                                                 self.cascode_length, left, CASCODE_ROW, drain, "vcas",
+                                                 self.cascode_length, left, cascode_row, drain, "vcas",
                                                  net, "vss")))
 
-        # Place the replica stack to the right of the cascodes
+        # Place the replica stack to the right of the cascodes, with its ground drop clear of the bias drop
         pitch = round(2 * CONTACT_REGION + self.replica_length + CASCODE_GAP, 3)
         start = round(cascodes[-1].x + cascodes[-1].extent[0] + CASCODE_GAP, 3)
+        bias_drain = placed["pbias"].terminal("drain")
+        bias_x = (bias_drain.left + bias_drain.right) / 2
+        ground_x = start + (self.replicas - 1) * pitch + CONTACT_REGION + self.replica_length + STRIPE_INSET \
+            + STRIPE_WIDTH / 2
+        if abs(ground_x - bias_x) < VIA + METAL_SPACE:
+            start = round(start + bias_x + VIA + METAL_SPACE - ground_x, 3)
         stack = []
         for index in range(1, self.replicas + 1):
             drain = "vcas" if index == 1 else f"s{index - 1}"
             source = "vss" if index == self.replicas else f"s{index}"
             stack.append(drawing.place(Device(f"n{index}", self.cascode_device, self.cascode_width,
                                               self.replica_length, round(start + (index - 1) * pitch, 3),
-                                              CASCODE_ROW, drain, "vcas", source, "vss", flip=True)))
+                                              cascode_row, drain, "vcas", source, "vss", flip=True)))
 
         # Join the unit drains to the cascode sources
         for cascode in cascodes:
@@ -168,7 +175,7 @@ class CascodeMirror(DrawnPrimitive):
         gates = box("m1", cascodes[0].gate_bar.left, bar.bottom, stack[-1].gate_bar.right, bar.top, "vcas")
         top = stack[0]
         diode = box("m1", top.stripe("left").left, top.stripe("left").top - TIE_DROP,
-                    top.gate_bar.left + VIA, top.gate_bar.top, "vcas")
+                    min(top.gate_bar.left + VIA, top.stripe("right").left - METAL_SPACE), top.gate_bar.top, "vcas")
         links = [box("m1", upper.stripe("right").left, upper.stripe("right").bottom,
                      lower.stripe("left").right, lower.stripe("left").bottom + VIA, upper.source)
                  for upper, lower in zip(stack, stack[1:])]
@@ -217,7 +224,8 @@ class CascodeMirror(DrawnPrimitive):
                 diode_pmos.terminal("source").top, "vdda"),
             box("m1", output_pmos.terminal("source").left, rail_bottom,
                 output_pmos.terminal("source").right, output_pmos.terminal("source").top, "vdda"),
-            box("m1", diode_drain.left, diode_drain.top - TIE_DROP, diode_pmos.gate_bar.left + VIA,
+            box("m1", diode_drain.left, diode_drain.top - TIE_DROP,
+                min(diode_pmos.gate_bar.left + VIA, diode_pmos.terminal("source").left - METAL_SPACE),
                 diode_pmos.gate_bar.top, "pbias"),
             box("m1", diode_pmos.gate_bar.left, diode_pmos.gate_bar.bottom, output_pmos.gate_bar.right,
                 diode_pmos.gate_bar.top, "pbias"),
@@ -234,7 +242,8 @@ class CascodeMirror(DrawnPrimitive):
             via1(drop, output_drain.bottom + VIA / 2, "vcas"),
             box("m2", drop - VIA / 2, landing - VIA / 2, drop + VIA / 2, output_drain.bottom + VIA, "vcas"),
             via1(drop, landing, "vcas"),
-            box("m1", gates.right - VIA, gates.bottom, drop + VIA / 2, gates.top, "vcas"),
+            box("m1", min(gates.right - VIA, drop - VIA / 2), gates.bottom, max(gates.right, drop + VIA / 2),
+                gates.top, "vcas"),
         ])
 
         # Bring the output cascode drains up and join them

@@ -13,7 +13,8 @@ UNIT_DEVICES = ("nfet_01v8_lvt", "nfet_01v8")
 
 # Tile of one unit (um)
 COLUMN_GAP = 0.6
-ROW_PITCH = 3.3
+ROW_SPACE = 1.8
+DEVICE_TOP = 0.6
 RAIL_BELOW = 0.75
 RAIL_WIDTH = 0.5
 
@@ -85,8 +86,12 @@ class CentroidArray(DrawnPrimitive):
     def pitch(self):
         return round(2 * 0.29 + self.length + COLUMN_GAP, 3)
 
+    @property
+    def row_pitch(self):
+        return round(self.width + ROW_SPACE, 3)
+
     def tile(self, row, column):
-        return round(column * self.pitch, 3), round(row * ROW_PITCH, 3)
+        return round(column * self.pitch, 3), round(row * self.row_pitch, 3)
 
     def ring(self):
         """The guard ring, whose strips are the row rails of the array."""
@@ -96,10 +101,10 @@ class CentroidArray(DrawnPrimitive):
         left = -GATE_STRAP - RING_MARGIN
         right = columns * self.pitch - COLUMN_GAP + RING_MARGIN
         bottom = -RAIL_BELOW - RING_MARGIN
-        top = (rows - 1) * ROW_PITCH + 2.1 + RING_MARGIN
+        top = (rows - 1) * self.row_pitch + self.width + DEVICE_TOP + RING_MARGIN
         return GuardRing(name=f"{self.name}_ring", kind="p", left=round(left, 2), bottom=round(bottom, 2),
                          right=round(right, 2), top=round(top, 2), width=RING_WIDTH,
-                         strip_pitch=ROW_PITCH, strip_offset=round(-RAIL_BELOW - bottom, 2), kit=self.kit)
+                         strip_pitch=self.row_pitch, strip_offset=round(-RAIL_BELOW - bottom, 2), kit=self.kit)
 
     def rings(self):
         return self.ring().rings()
@@ -130,7 +135,7 @@ class CentroidArray(DrawnPrimitive):
 
         # Take every source stripe and dummy drain down to its rail
         for row in range(rows):
-            rail = row * ROW_PITCH - RAIL_BELOW
+            rail = row * self.row_pitch - RAIL_BELOW
             shapes = []
             for column in range(columns):
                 device = units[(row, column)]
@@ -157,15 +162,15 @@ class CentroidArray(DrawnPrimitive):
         # Strap the rails in every column gap on metal2
         shapes = []
         bottom_rail = -RAIL_BELOW
-        top_rail = (rows - 1) * ROW_PITCH - RAIL_BELOW
+        top_rail = (rows - 1) * self.row_pitch - RAIL_BELOW
         for column in range(columns - 1):
             x = round((column + 1) * self.pitch - COLUMN_GAP / 2, 3)
             shapes.append(box("m2", x - VIA / 2, bottom_rail - VIA / 2, x + VIA / 2, top_rail + VIA / 2, "vss"))
-            shapes += [via1(x, row * ROW_PITCH - RAIL_BELOW, "vss") for row in range(rows)]
+            shapes += [via1(x, row * self.row_pitch - RAIL_BELOW, "vss") for row in range(rows)]
         drawing.group("Strap the ground mesh", shapes)
 
         # Collect every drain on a metal2 track of its source in each column
-        array_top = (rows - 1) * ROW_PITCH + 2.1 + RING_MARGIN + RING_WIDTH
+        array_top = (rows - 1) * self.row_pitch + self.width + DEVICE_TOP + RING_MARGIN + RING_WIDTH
         bus_base = array_top + BUS_CLEARANCE
         order = {net: index for index, net in enumerate(self.nets)}
         tracks = {}

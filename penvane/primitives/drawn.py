@@ -25,6 +25,7 @@ class DrawnPrimitive(Primitive):
         repeated = sorted({name for name in names if names.count(name) > 1})
         if repeated:
             raise ParameterError(f"device names used twice: {', '.join(repeated)}")
+        drawing.check_devices()
         drawing.check_nets()
         drawing.check_islands()
         return drawing

@@ -18,6 +18,7 @@ PMOS_WELL_MARGIN = 0.18
 PMOS_WELL_TOP = 0.065
 
 # Wiring rules used by the generators (um)
+DEVICE_SPACE = 0.3
 VIA = 0.32
 METAL_SPACE = 0.14
 CONTACT = 0.17
@@ -241,6 +242,19 @@ class Drawing:
                 if shape.gap(other) < METAL_SPACE:
                     return False
         return True
+
+    def check_devices(self):
+        """Refuse two generated devices whose outlines come closer than the device spacing."""
+        outlines = sorted(((device.x, device.y, device.x + device.extent[0], device.y + device.extent[1],
+                            device.name) for device in self.devices))
+        for index, first in enumerate(outlines):
+            for second in outlines[index + 1:]:
+                if second[0] - first[2] >= DEVICE_SPACE:
+                    break
+                apart = Shape("outline", *first[:4]).gap(Shape("outline", *second[:4]))
+                if apart < DEVICE_SPACE - 1e-6:
+                    raise ParameterError(f"devices {first[4]} and {second[4]} are {apart:.3f} um apart, "
+                                         f"less than {DEVICE_SPACE} um")
 
     def check_nets(self):
         """Refuse metal of two nets that touches or sits closer than the spacing rule."""

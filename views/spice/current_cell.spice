@@ -1,22 +1,23 @@
 * current_cell: 1 unit source of cascode_mirror steered by switch_pair
 .subckt current_cell outp outn gp gn iref vdda vss
-xdummy_l1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xr1 dr1 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xr2 dr2 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xu du iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xr3 dr3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xr4 dr4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xubias pbias iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xdummy_r1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6
-xcr1 iref vcas dr1 vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5
-xcr2 iref vcas dr2 vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5
-xcu cs vcas du vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5
-xcr3 iref vcas dr3 vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5
-xcr4 iref vcas dr4 vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5
-xn1 vcas vcas s1 vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9
-xn2 s1 vcas s2 vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9
-xn3 s2 vcas s3 vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9
-xn4 s3 vcas vss vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9
+xdummy_l1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xr1 dr1 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xr2 dr2 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xu du iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xr3 dr3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xr4 dr4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xubias pbias iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xdummy_r1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=7
+xcr1 iref vcas dr1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xcr2 iref vcas dr2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xcu cs vcas du vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xcr3 iref vcas dr3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xcr4 iref vcas dr4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xn1 vcas vcas s1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9
+xn2 s1 vcas s2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9
+xn3 s2 vcas s3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9
+xn4 s3 vcas s4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9
+xn5 s4 vcas vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9
 xp1 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2
 xp2 vcas pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2
 xsw_dummy_l1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15

@@ -1,0 +1,11 @@
+# Sizes derived by the sizing procedures
+
+# Unit source, from the unit-area procedure (doc/sizing/unit_area.md)
+UNIT_WIDTH = 2.5
+UNIT_LENGTH = 7.0
+
+# Native cascode and the replica stack of its gate, from the cascode procedure (doc/sizing/cascode.md)
+CASCODE_WIDTH = 1.0
+CASCODE_LENGTH = 0.5
+REPLICAS = 5
+REPLICA_LENGTH = 0.9

@@ -11,7 +11,7 @@ You need two commands on a fresh machine:
 | `make` | Creates `.venv`, installs the Python packages, writes every netlist and layout into `build/` and runs `signoff run` on `signoff/cells.toml` and `signoff/dac8.toml` |
 | `make test` | Creates `.venv`, installs the Python packages and runs the tests |
 
-`make check-rings` runs the ring-continuity check on every built layout, and `make signoff` runs it before the sign-off. `make gradients` writes the gradient figures of every switching sequence to `doc/array_gradients.md`.
+`make sizing` runs the four sizing procedures and writes their reports to `doc/sizing/`. `make check-rings` runs the ring-continuity check on every built layout, and `make signoff` runs it before the sign-off. `make gradients` writes the gradient figures of every switching sequence to `doc/array_gradients.md`.
 
 `make views` copies the freshly written netlists over the committed ones in `views/spice/`. The sign-off compares the two, so run it after you change a parameter set.
 
@@ -49,12 +49,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `unit_row` | Four `nfet_01v8_lvt` units (W = 1.5 µm, L = 6 µm) with one dummy at each end and a substrate tap under the `vss` rail | `d1` to `d4` (drains, metal2), `g` (common gate, metal1), `vss` (sources, dummies and substrate, metal1) |
-| `unit_row_f2` | The same row with each unit drawn as two fingers of W = 0.75 µm | As `unit_row` |
+| `unit_row` | Four `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) with one dummy at each end and a substrate tap under the `vss` rail | `d1` to `d4` (drains, metal2), `g` (common gate, metal1), `vss` (sources, dummies and substrate, metal1) |
+| `unit_row_f2` | The same row with each unit drawn as two fingers of W = 1.25 µm | As `unit_row` |
 | `cascode_mirror` | Four reference units and one output unit in a unit row, each with its own native cascode, and the cascode gate bias | `iref` (reference input and unit gates), `out` (output cascode drain, metal2), `vcas` (cascode gate), `vdda`, `vss` |
 | `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
 | `current_cell` | The 1 LSB switched current cell: `cascode_mirror` with its output cascode driving `switch_pair` | `outp`, `outn`, `gp`, `gn`, `iref`, `vdda`, `vss` |
-| `unit_array` | The DAC's 19 × 19 array of `nfet_01v8_lvt` units (W = 1.5 µm, L = 6 µm) in the `hierarchical` sequence, with a p+ guard ring and a tap strip under every row | `u1` to `u7`, `b16`, `b8`, `b4`, `b2`, `b1`, `ref1` to `ref4` (drains, metal3), `g` (gates, metal2), `vss` (metal1) |
+| `unit_array` | The DAC's 19 × 19 array of `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) in the `hierarchical` sequence, with a p+ guard ring and a tap strip under every row | `u1` to `u7`, `b16`, `b8`, `b4`, `b2`, `b1`, `ref1` to `ref4` (drains, metal3), `g` (gates, metal2), `vss` (metal1) |
 
 `unit_row_f2` and `switch_pair` pass DRC, LVS and extraction in the sign-off run. No testbench measures them on their own. The switch pair is measured inside `current_cell`.
 
@@ -62,18 +62,20 @@ Every unit is its own netlist instance, never one instance with `m=N`. The kit d
 
 ### Cascoded current mirror
 
-The mirror is the low-voltage cascode of *High-Speed Design of High-Resolution DACs*, section 4.2.3. The reference current (10 µA into `iref`) flows through four reference units, each under its own native cascode (`nfet_03v3_nvt`, W/L = 0.5/0.5 µm). The unit gates are taken from the cascode drains, so the reference units run at the same drain voltage as the output unit. The reference units sit two on each side of the output unit, and a dummy unit closes each end of the row.
+The mirror is the low-voltage cascode of *High-Speed Design of High-Resolution DACs*, section 4.2.3. The reference current (10 µA into `iref`) flows through four reference units, each under its own native cascode (`nfet_03v3_nvt`, W/L = 1/0.5 µm). The unit gates are taken from the cascode drains, so the reference units run at the same drain voltage as the output unit. The reference units sit two on each side of the output unit, and a dummy unit closes each end of the row.
 
-The cascode gate `vcas` must sit about 0.45 V above ground, and it must follow the native threshold over the corners. A unit-size bias unit copies one unit current into a PMOS mirror (`pfet_01v8`, W/L = 1/2 µm), which feeds a stack of four native devices (W/L = 0.5/0.9 µm) with their gates at the stack's top. The top of the stack is `vcas`. The output cascode then holds the unit drain between 0.33 V and 0.50 V at the six corners, as the headroom table under Results shows. The bias branch draws 5 µA besides the reference current.
+The cascode gate `vcas` must sit about 0.45 V above ground, and it must follow the native threshold over the corners. A unit-size bias unit copies one unit current into a PMOS mirror (`pfet_01v8`, W/L = 1/2 µm), which feeds a stack of five native devices (W/L = 1/0.9 µm) with their gates at the stack's top. The top of the stack is `vcas`. The output cascode then holds the unit drain where the unit, the cascode and the on switch each keep at least 50 mV beyond saturation at the minimum output, as the headroom table under Results shows. The bias branch draws 5 µA besides the reference current.
 
-| Parameter | Default | Limits |
+| Parameter | In `cascode_mirror` | Limits |
 |---|---|---|
-| `unit_device`, `unit_width`, `unit_length` | `nfet_01v8_lvt`, 1.5 µm, 6 µm | `nfet_01v8_lvt` or `nfet_01v8`, inside the kit's model bins |
-| `cascode_device`, `cascode_width`, `cascode_length` | `nfet_03v3_nvt`, 0.5 µm, 0.5 µm | The native device only, L from 0.5 µm to 0.908 µm and W from 0.42 µm |
+| `unit_device`, `unit_width`, `unit_length` | `nfet_01v8_lvt`, 2.5 µm, 7 µm | `nfet_01v8_lvt` or `nfet_01v8`, inside the kit's model bins |
+| `cascode_device`, `cascode_width`, `cascode_length` | `nfet_03v3_nvt`, 1 µm, 0.5 µm | The native device only, L from 0.5 µm to 0.9 µm and W from 0.42 µm |
 | `references` | 4 | 2, 4, 6 or 8 |
 | `ratio` | 1 | 1 to 8 output units, each with its own cascode |
-| `replicas`, `replica_length` | 4, 0.9 µm | 1 to 6 native devices of the cascode width |
+| `replicas`, `replica_length` | 5, 0.9 µm | 1 to 6 native devices of the cascode width |
 | `bias_device`, `bias_width`, `bias_length` | `pfet_01v8`, 1 µm, 2 µm | Inside the kit's model bins |
+
+Every width and length must lie on the 10 nm grid, because Magic's device generator rounds to it. The native device's longest drawable length is therefore 0.9 µm, although its model bins reach 0.908 µm.
 
 ### Unit array and switching sequences
 
@@ -95,16 +97,27 @@ The `guard_ring` primitive draws a p+ tap ring in the substrate or an n+ tap rin
 
 ### Layout
 
-Each drawn cell places Magic's sky130 device generators with one finger and the gate contact on top, and wires them in the same Python code that lists the netlist devices. Sources and drains leave the devices on metal2 stubs, and rails run on metal1 over tap strips. Before anything is written, the drawing is checked for metal of two nets that touches or sits closer than 0.14 µm and for a net whose metal falls apart into pieces. A fault that must reach LVS can therefore only be planted in the layout template or in an untagged shape, as the two patches in `tests/faults/` do.
+Each drawn cell places Magic's sky130 device generators with one finger and the gate contact on top, and wires them in the same Python code that lists the netlist devices. Sources and drains leave the devices on metal2 stubs, and rails run on metal1 over tap strips. Before anything is written, the drawing is checked for generated devices closer than 0.3 µm, for metal of two nets that touches or sits closer than 0.14 µm, and for a net whose metal falls apart into pieces. A fault that must reach LVS or DRC can therefore only be planted where these checks do not look, such as the layout template, an untagged shape or the guard ring, as the patches in `tests/faults/` do.
+
+## Sizing
+
+The sizes of the cells come from four procedures in `penvane/sizing/`, which run ngspice on the kit's models with two workers and write a report each to `doc/sizing/`. The sizes that the cells are drawn with are kept in `penvane/cells/sizes.py`, and a test requires them to equal the sizes that the committed reports chose.
+
+| Procedure | Report | What it decides |
+|---|---|---|
+| `unit_area` | `doc/sizing/unit_area.md` | The unit size, from 200 mismatch samples of a pair at each of 25 sizes, as the smallest area with σ_unit of at most 1.1 % and 50 mV of headroom at 0.35 V at every corner. It chose W = 2.5 µm, L = 7 µm (σ_unit 1.01 %), because the plan's 1.5/6 µm gives 1.19 % |
+| `cascode` | `doc/sizing/cascode.md` | The native cascode and the replica stack, from twelve candidates run as `current_cell` netlists at the six corners. It chose a 1/0.5 µm cascode and five 1/0.9 µm replica devices, the candidate with the largest worst margin |
+| `switch_timing` | `doc/sizing/switch_timing.md` | The timing spread of the 1 LSB and 32 LSB switches by formula and by Monte Carlo with the planned driver, and the switch capacitance on one output against 0.2 pF |
+| `gates` | `doc/sizing/gates.md` | The unit on-resistances at 1.5 V, the reference inverter and the NAND sizes of the thermometer decoder, with predicted and simulated delays |
 
 ## Testbenches
 
 | Testbench | Figure | How it is measured |
 |---|---|---|
-| `unit_mc` | `iunit_ua` | Gates at 0.735 V (2.5 µA at tt) and drains at 0.35 V, current of unit 1 over 30 mismatch samples |
+| `unit_mc` | `iunit_ua` | Gates at 0.676 V (2.5 µA at tt) and drains at 0.35 V, current of unit 1 over 30 mismatch samples |
 | `mirror_dc` | `ratio_error_pct` | 10 µA into `iref`, output swept from 0.5 V to the supply in 5 mV steps, largest of \|Iout × 4 / Iref − 1\| |
 | `cell_dc` | `rout_mohm`, `compliance_v` | On gate at the supply, off gate at 0.9 V. The output is swept from 0 V to the supply. The compliance is the lowest output from which the current stays within 0.1 % of its value at the supply. The output resistance is taken from an AC point at 1 Hz at the minimum output, 0.319 V below the supply. The bench also prints `cs_v`, `unit_drain_v`, `vcas_v` and `cascode_vds_v` at the minimum output |
-| `array_dc` | `systematic_error_lsb` | Gates at 0.735 V and every drain at 0.35 V, no mismatch. The figure is the largest deviation of a source from its weight times the mean unit, in LSB |
+| `array_dc` | `systematic_error_lsb` | The four reference units in the cross take 10 µA from the supply with their drains on the gates, and every source drain is held at 0.35 V, with no mismatch. The figure is the largest deviation of a source from its weight times the mean unit, in LSB |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.
@@ -117,29 +130,31 @@ The sign-off applies each patch to a copy of the project, rebuilds the cells it 
 |---|---|---|
 | `cascode_gate_open` | The layout template leaves out the bar that joins the cascode gates | `lvs` of `cascode_mirror` and `current_cell` |
 | `output_short` | An untagged metal2 bridge joins the `outp` and `outn` pads of the switch pair | `lvs` of `switch_pair` and `current_cell` |
-| `array_spacing` | The second column of the unit array moves 0.4 µm to the left, so its diffusion sits 0.2 µm from the first column's | `drc` of `unit_array` |
+| `array_spacing` | The guard ring of the unit array moves 0.75 µm closer to the last column, so its tap sits 0.15 µm from the unit diffusion | `drc` of `unit_array` |
 | `guard_ring_gap` | The tap of the array's guard ring is cut for 10 nm under the metal1 join of a tap strip, while its local interconnect and metal1 stay closed | `make check-rings`, which reports a ring gap |
 
 ## Results
 
-The figures below come from `make signoff` on the extracted netlists with R and C, run on 2026-12-19. The worst corner is named in each row. The `unit_array` figure includes the drop in its ground mesh, because the extracted array carries the resistance of its rails and straps.
+The figures below come from `make signoff` on the extracted netlists with R and C, run on 2026-12-19 with the sizes of `penvane/cells/sizes.py`. The worst corner is named in each row. The `unit_array` figure includes the drop in its ground mesh, because the extracted array carries the resistance of its rails and straps.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| `unit_matching` | σ/mean at most 1.5 % | 1.07 % | tt, 30 samples |
-| `mirror_accuracy` | at most 2 % | 0.51 % | sf_cold |
-| `cell_output_resistance` | at least 200 MΩ | 552 MΩ | ss_hot |
-| `cell_compliance` | at most 1.05 V | 0.744 V | ff_cold |
-| `switch_timing_spread` | σ at most 20 ps | 6.7 ps | tt, 30 samples |
-| `array_systematic_error` | at most 0.1 LSB | 0.0042 LSB | ff_cold |
+| `unit_matching` | σ/mean at most 1.5 % | 1.19 % | tt, 30 samples |
+| `mirror_accuracy` | at most 2 % | 0.50 % | sf_cold |
+| `cell_output_resistance` | at least 200 MΩ | 614 MΩ | ss_cold |
+| `cell_compliance` | at most 1.05 V | 0.741 V | ff_cold |
+| `switch_timing_spread` | σ at most 20 ps | 6.9 ps | tt, 30 samples |
+| `array_systematic_error` | at most 0.1 LSB | 0.0063 LSB | ff_cold |
+
+The 30 samples of `unit_matching` give σ/mean to about ±13 %. The unit-area procedure measured 1.01 % for the same unit over 200 samples.
 
 | Corner | Cascode gate (V) | Unit drain (V) | Switch source (V) | Cascode Vds (V) |
 |---|---|---|---|---|
-| tt | 0.441 | 0.435 | 0.736 | 0.301 |
-| ss_hot | 0.495 | 0.446 | 0.618 | 0.172 |
-| ss_cold | 0.447 | 0.337 | 0.564 | 0.227 |
-| ff_cold | 0.384 | 0.405 | 0.841 | 0.437 |
-| sf_cold | 0.271 | 0.331 | 0.734 | 0.403 |
-| fs_hot | 0.567 | 0.495 | 0.734 | 0.238 |
+| tt | 0.331 | 0.398 | 0.736 | 0.338 |
+| ss_hot | 0.346 | 0.393 | 0.617 | 0.225 |
+| ss_cold | 0.342 | 0.296 | 0.564 | 0.268 |
+| ff_cold | 0.310 | 0.383 | 0.841 | 0.459 |
+| sf_cold | 0.212 | 0.311 | 0.734 | 0.423 |
+| fs_hot | 0.412 | 0.444 | 0.734 | 0.290 |
 
 The headroom table comes from `cell_dc` at the minimum output, run with `signoff sim signoff/cells.toml cell_dc --corner NAME` on the same extracted netlist.
