@@ -2,6 +2,9 @@ cell_dc: switched current cell with the switch on, output swept
 * The on gate sits at the rail and the off gate at 0.9 V, as the driver will hold them
 .param iref_a=10u voff=0.9
 
+* Solve with KLU, which runs the extracted cells several times faster
+.option klu
+
 xdut outp outn gp gn iref vdda 0 current_cell
 vsup vdda 0 {vdd}
 iref vdda refin {iref_a}

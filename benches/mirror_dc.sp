@@ -2,6 +2,9 @@ mirror_dc: cascoded current mirror across its output range
 * The output is swept from 0.5 V, below the lowest switch common source, to the supply
 .param iref_a=10u
 
+* Solve with KLU, which runs the extracted cells several times faster
+.option klu
+
 xdut iref out vcas vdda 0 cascode_mirror
 vsup vdda 0 {vdd}
 iref vdda refin {iref_a}

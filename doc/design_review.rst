@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of ``dac8`` went through one design review before any design work
-began. The table below lists its findings R1 to R13 with the severity, the case
+began. The table below lists its findings R1 to R18 with the severity, the case
 that failed, the change made to the plan and the test or run that covers the
 finding. The figures in the failing-case column come from the review's own
 short ngspice runs on a 1 LSB cell at the starting sizes, not from runs made
@@ -226,9 +226,10 @@ the work will build it.
        would take about 396 µA at ff_cold and bring the total to about
        1.19 mA against the 1.2 mA limit.
      - The SRD is sized for a static current of at most 10 µA at ff_cold.
-     - Not built yet. The ``srd_dc`` row ``srd_static_current`` at every
-       corner comes with the SRD, and the ``supply_current`` row with the
-       assembled DAC.
+     - The ``srd_dc`` row ``srd_static_current`` runs on the extracted
+       ``srd_1`` and ``srd_32`` at every corner, and takes the larger supply
+       current of the low and the high state. The ``supply_current`` row is
+       not built yet and comes with the assembled DAC.
    * - R13. The ideal SFDR depends on the exact codes
      - Moderate
      - The chosen sine has an ideal SFDR of 60.3 dB, but the figure drops to
@@ -240,6 +241,70 @@ the work will build it.
      - Not built yet. A test of the spectrum code against a two-tone case
        with an analytic answer, and the ``sfdr_ideal_db`` figure, come with
        the ``sine`` testbench of the assembled DAC.
+   * - R14. The planned SRD is too slow at the slow corners
+     - Serious
+     - M1's large gate kicks the off-going switch gate to about 2.2 V, and
+       M1 then pulls it down with only the static current. A full-scale step
+       settled in 5.09 ns at ss_cold and 5.72 ns at ss_hot against 5 ns, and
+       the driver drew 10.08 µA at ff_cold.
+     - A short switch Ms in series with a long limiter Mb (gate at the
+       supply) replaces M1, and a ``pfet_01v8_hvt`` accelerator M5, driven
+       by the complementary input, pulls hard while the gate is high.
+     - ``doc/trials/srd_fall.md`` runs the drawn driver into a 1 LSB and a
+       32 LSB switch pair at the six corners. The ``driver_tr`` rows
+       ``driver_settling`` and ``driver_gate_peak`` are not built yet and
+       come with the latch and the switch driver.
+   * - R15. The low level loses its margin inside the specified range
+     - Moderate
+     - With the plan's single native diode the low level stays only 13 mV
+       (1 LSB) and 36 mV (32 LSB) below the off switch's 0.1 % turn-off point
+       at sf, 85 °C and 1.425 V, a point outside the six corners.
+     - Three natives in series with their gates at the supply hold the low
+       level. ``doc/trials/srd_level.md`` records every attempt with its
+       worst margin.
+     - The ``srd_dc`` row ``srd_level_margin`` runs on the extracted drivers
+       and switch pairs at −40 °C and 85 °C with 1.425 V and 1.575 V at every
+       corner, for the worse of the two weights, and finds the turn-off point
+       from its own sweep. ``tests/test_srd_dc.py`` checks that search
+       against an ``.op`` of the pair at the point found.
+   * - R16. The SRD current peaks at a point outside the six corners
+     - Moderate
+     - The trial drew 6.91 µA per driver at ff, 85 °C and 1.575 V, more than
+       the 5.40 µA at ff_cold.
+     - The budget is 7 µA per driver, and ``srd_dc`` also runs at 85 °C with
+       the high supply.
+     - The ``srd_dc`` row ``srd_static_range`` runs on the same grid as
+       ``srd_level_margin``.
+   * - R17. The SRD cannot shrink with the small switches
+     - Moderate
+     - Ms, Mb and M3 sit at the minimum width, and M2 reaches it at 4 LSB and
+       M5 at 8 LSB, so a 1 LSB driver switched its gate 33 ps sooner than the
+       32 LSB driver at half current at ss_hot.
+     - Every driver keeps its 32 LSB sizes, and a smaller switch pads each
+       gate with dummy unit switches whose drain and source sit on the common
+       source, up to the gate width of the 32 LSB switch (31 pads for 1 LSB).
+       A gate load with its channel at ground made the 1 LSB switch late by
+       up to 25 ps, because that channel never turns off.
+     - ``tests/test_srd.py`` and ``tests/test_switch_pair.py`` check the
+       driver sizes and the pads, and ``doc/trials/srd_fall.md`` compares the
+       50/50 times of the 1 LSB and 32 LSB pairs at the six corners. The
+       ``driver_tr`` row ``driver_edge_skew`` is not built yet and comes with
+       the latch and the switch driver.
+   * - R18. The latch's late complementary output breaks both switches
+     - Moderate
+     - A latch of a transmission gate and an inverter delivers its
+       complementary output one inverter delay after the true one, so both
+       switches go off together for that time. With the real 32 LSB cell at
+       ss_cold the common source fell from 0.648 V to 0.551 V with no skew,
+       0.497 V with 50 ps and 0.429 V with 100 ps, where the cascode ran in
+       triode with about 80 mV across it.
+     - Both latch outputs come from a transmission gate and an inverter of
+       equal sizes, the complement through an input inverter that switches
+       while the latch is closed.
+     - ``tests/test_latch.py`` checks the matched paths, and ``latch_tr``
+       prints the skew between ``q`` and ``qb`` at every corner on the
+       extracted latch. The ``driver_tr`` row ``driver_cascode_vds`` is not
+       built yet and comes with the switch driver.
 
 Second review of the plan
 -------------------------

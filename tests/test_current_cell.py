@@ -59,7 +59,9 @@ def test_netlist_wires_the_cell():
     assert devices["cu"][:3] == ("cs", "vcas", devices["u"][0])
     assert devices["sw_sp"][:3] == ("outp", "gp", "cs")
     assert devices["sw_sn"][:3] == ("outn", "gn", "cs")
-    assert sorted(name for name, device in devices.items() if "cs" in device[:3]) == ["cu", "sw_sn", "sw_sp"]
+    on_source = sorted(name for name, device in devices.items() if "cs" in device[:3] and "pad" not in name)
+    assert on_source == ["cu", "sw_sn", "sw_sp"]
+    assert all(device[0] == device[2] == "cs" for name, device in devices.items() if "pad" in name)
     assert not any("out" in device[:4] for device in devices.values())
 
     # Check the mirror keeps its own wiring

@@ -137,8 +137,8 @@ def test_post_script_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("i(voutp) i(voutn)", "i(voutp)", r"no trace i\(voutn\)"),
-    ("tran 0.5p 2.5n 0.5n", "tran 0.5p 1n 0.5n", "do not cross"),
-    ("tran 0.5p 2.5n 0.5n", "tran 0.5p 2.5n 1.1n", "starts at"),
+    ("tran 0.5p 1.8n 0.8n", "tran 0.5p 1n 0.8n", "do not cross"),
+    ("tran 0.5p 1.8n 0.8n", "tran 0.5p 1.8n 1.1n", "starts at"),
     ("bp outp vss", "bp vss outp", "does not end in outp"),
 ])
 def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, old, new, message):

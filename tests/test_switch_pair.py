@@ -62,7 +62,7 @@ def test_edges_accepted_and_drawn(changes):
     pair = replace(SWITCH_PAIR, **changes)
     drawing = pair.drawing
     print(f"{changes}: {len(drawing.devices)} devices drawn")
-    assert len(drawing.devices) == 2 + 2 * pair.dummies
+    assert len(drawing.devices) == 2 + 2 * pair.dummies + 2 * pair.pads
 
 
 @pytest.mark.parametrize("dummies", [0, 1, 2])
@@ -74,7 +74,7 @@ def test_netlist_wires_the_switches(dummies):
 
     assert not re.search(r"\bm\s*=", netlist)
     lines = [line for line in netlist.splitlines() if line.startswith("x")]
-    assert len(lines) == len(devices) == 2 + 2 * dummies
+    assert len(lines) == len(devices) == 2 + 2 * dummies + 2 * pair.pads
     model = f"sky130_fd_pr__{pair.device}"
     assert devices["sp"] == ("outp", "gp", "cs", "vss", model)
     assert devices["sn"] == ("outn", "gn", "cs", "vss", model)
@@ -101,3 +101,24 @@ def test_labelled_ports_are_the_ports(dummies):
     for port, index, use in labels:
         assert int(index) == pair.ports.index(port) + 1
         assert use == ("ground" if port == "vss" else "signal")
+
+
+def test_pads_sit_on_the_common_source_and_the_gates():
+    from penvane.cells import SWITCH_PAIR
+    netlist = SWITCH_PAIR.spice()
+    pads = [line.split() for line in netlist.splitlines() if line.startswith("xpad_")]
+    print(f"{len(pads)} pads in {SWITCH_PAIR.name}")
+    assert len(pads) == 2 * SWITCH_PAIR.pads == 62
+    for name, drain, gate, source, body, *_ in pads:
+        assert (drain, source, body) == ("cs", "cs", "vss")
+        assert gate == ("gp" if name.startswith("xpad_p") else "gn")
+
+
+@pytest.mark.parametrize("pads, refused", [(-1, True), (0, False), (63, False), (64, True)])
+def test_pad_count_limits(pads, refused):
+    from penvane.cells import SWITCH_PAIR_32
+    if refused:
+        with pytest.raises(ParameterError, match="pads"):
+            replace(SWITCH_PAIR_32, name="pads_case", width=0.42, pads=pads)
+    else:
+        replace(SWITCH_PAIR_32, name="pads_case", width=0.42, pads=pads)

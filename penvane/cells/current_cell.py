@@ -12,10 +12,11 @@ from penvane.primitives.switch_pair import SwitchPair
 
 # Rise of the switch row above the mirror's output pad (um)
 SWITCH_ROW_RISE = 1.6
+WELL_CLEARANCE = 1.0
 
 # Search for a free column for the vss strap (um)
 STRAP_STEP = 0.1
-STRAP_SEARCH = 200
+STRAP_SEARCH = 2000
 
 
 @dataclass(frozen=True)
@@ -50,7 +51,8 @@ class CurrentCell(DrawnPrimitive):
         drop = round((pad.left + pad.right) / 2, 3)
         dx = round(drop - (source.left + source.right) / 2, 3)
         rail = next(label.shape for label in pair.labels if label.text == "vss")
-        dy = round(pad.top + SWITCH_ROW_RISE - rail.bottom, 3)
+        above = max([self.mirror.drawing.bounds()[3]] + [well.top for well in self.mirror.drawing.wells])
+        dy = round(max(pad.top + SWITCH_ROW_RISE, above + WELL_CLEARANCE) - rail.bottom, 3)
         switches = drawing.merge(pair, dx, dy, prefix="sw_")
         join = switches["cs"]
         drawing.group("Join the output cascode to the switches", [
@@ -58,18 +60,21 @@ class CurrentCell(DrawnPrimitive):
             via1(drop, join.bottom + VIA / 2, "cs"),
         ])
 
-        # Strap the switch row's rail to the mirror's at the first free column to its left
+        # Strap the switch row's rail to the mirror's at the first free column over both rails
         upper = switches["vss"]
         ground = mirror["vss"]
         level = (upper.bottom + upper.top) / 2
         floor = (ground.bottom + ground.top) / 2
+        start = max(upper.left, ground.left) + VIA
+        end = min(upper.right, ground.right) - VIA
         strap = None
         for step in range(STRAP_SEARCH):
-            column = round(upper.left + VIA - step * STRAP_STEP, 3)
+            column = round(start + step * STRAP_STEP, 3)
+            if column > end:
+                break
             shapes = [via1(column, level, "vss"),
                       box("m2", column - VIA / 2, floor - VIA / 2, column + VIA / 2, level + VIA / 2, "vss"),
-                      via1(column, floor, "vss"),
-                      box("m1", column - VIA / 2, upper.bottom, upper.left + VIA, upper.top, "vss")]
+                      via1(column, floor, "vss")]
             if all(drawing.fits(shape) for shape in shapes):
                 strap = shapes
                 break
@@ -90,6 +95,7 @@ CASCODE_MIRROR = CascodeMirror(name="cascode_mirror", unit_width=UNIT_WIDTH, uni
                                cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH,
                                replicas=REPLICAS, replica_length=REPLICA_LENGTH)
 
-SWITCH_PAIR = SwitchPair(name="switch_pair")
+# The 1 LSB switch pair, its gates padded to the load of the 32 LSB switch
+SWITCH_PAIR = SwitchPair(name="switch_pair", pads=31)
 
 CURRENT_CELL = CurrentCell(name="current_cell", mirror=CASCODE_MIRROR, pair=SWITCH_PAIR)

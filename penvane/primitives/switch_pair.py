@@ -11,6 +11,7 @@ DEVICES = ("nfet_01v8_lvt", "nfet_01v8")
 
 # Placement of the row (um)
 DEVICE_GAP = 0.6
+PAD_GAP = 0.3
 RAIL_GAP = 0.5
 RAIL_HEIGHT = 0.5
 TAP_INSET = 0.2
@@ -20,13 +21,18 @@ TIE_DROP = 0.15
 
 @dataclass(frozen=True)
 class SwitchPair(DrawnPrimitive):
-    """Two switches with a common source, each with its own drain and gate, and optional dummies."""
+    """Two switches with a common source, each with its own drain and gate, and optional dummies.
+
+    Pads are dummy switches of the same size whose drain and source sit on the common source, one
+    set on each gate, so that a small switch gate presents the load of a larger one to its driver.
+    """
 
     name: str
     device: str = "nfet_01v8_lvt"
     width: float = 0.42
     length: float = 0.15
     dummies: int = 1
+    pads: int = 0
     kit: str = DEFAULT_KIT
 
     def validate(self, kit):
@@ -36,6 +42,8 @@ class SwitchPair(DrawnPrimitive):
         check_grid(width=self.width, length=self.length)
         if not 0 <= self.dummies <= 2:
             raise ParameterError(f"dummies={self.dummies}: 0 to 2 dummy switches per side")
+        if not 0 <= self.pads <= 63:
+            raise ParameterError(f"pads={self.pads}: 0 to 63 pad switches on each gate")
 
     @property
     def ports(self):
@@ -43,7 +51,7 @@ class SwitchPair(DrawnPrimitive):
 
     def title(self):
         return (f"{self.name}: switch pair {self.device} W={self.width:g} L={self.length:g}, "
-                f"{self.dummies} dummies per side")
+                f"{self.dummies} dummies per side, {self.pads} pads on each gate")
 
     @property
     def pitch(self):
@@ -52,15 +60,24 @@ class SwitchPair(DrawnPrimitive):
     def draw(self):
         drawing = Drawing()
 
-        # Place dummies, the two switches and dummies in a row
+        # Place dummies, the two switches with their pads between them, and dummies in a row
         rows = [("dummy_l%d" % index, "vss", "vss", "vss", False) for index in range(self.dummies, 0, -1)]
-        rows += [("sp", "outp", "gp", "cs", True), ("sn", "outn", "gn", "cs", False)]
+        rows += [("sp", "outp", "gp", "cs", True)]
+        rows += [(f"pad_p{index}", "cs", "gp", "cs", False) for index in range(1, self.pads + 1)]
+        rows += [(f"pad_n{index}", "cs", "gn", "cs", False) for index in range(1, self.pads + 1)]
+        rows += [("sn", "outn", "gn", "cs", False)]
         rows += [("dummy_r%d" % index, "vss", "vss", "vss", False) for index in range(1, self.dummies + 1)]
-        devices = [drawing.place(Device(name, self.device, self.width, self.length,
-                                        round(index * self.pitch, 3), 0.0, drain, gate, source, "vss", flip))
-                   for index, (name, drain, gate, source, flip) in enumerate(rows)]
+        devices = []
+        left = 0.0
+        for name, drain, gate, source, flip in rows:
+            device = drawing.place(Device(name, self.device, self.width, self.length, round(left, 3), 0.0,
+                                          drain, gate, source, "vss", flip))
+            following = PAD_GAP if name.startswith("pad") or name == "sp" and self.pads else DEVICE_GAP
+            left += device.extent[0] + following
+            devices.append(device)
         positive = next(device for device in devices if device.name == "sp")
         negative = next(device for device in devices if device.name == "sn")
+        padding = [device for device in devices if device.name.startswith("pad")]
 
         # Draw the substrate tap under the vss rail
         rail_top = -RAIL_GAP
@@ -102,6 +119,17 @@ class SwitchPair(DrawnPrimitive):
                 box("m2", centre - VIA / 2, stripe.top - VIA, centre + VIA / 2, pad_top, device.drain),
             ])
             pads[device.drain] = pad
+
+        # Join each switch gate to its pads
+        shapes = []
+        for gate, switch in (("gp", positive), ("gn", negative)):
+            members = [switch] + [device for device in padding if device.gate == gate]
+            if len(members) > 1:
+                bars = [device.gate_bar for device in members]
+                shapes.append(box("m1", min(bar.left for bar in bars), bars[0].bottom,
+                                  max(bar.right for bar in bars), bars[0].top, gate))
+        if shapes:
+            drawing.group("Join the pads to the gates", shapes)
 
         # Widen the gate contacts to the metal1 area rule
         gates = {}

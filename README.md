@@ -52,8 +52,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `unit_row` | Four `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) with one dummy at each end and a substrate tap under the `vss` rail | `d1` to `d4` (drains, metal2), `g` (common gate, metal1), `vss` (sources, dummies and substrate, metal1) |
 | `unit_row_f2` | The same row with each unit drawn as two fingers of W = 1.25 µm | As `unit_row` |
 | `cascode_mirror` | Four reference units and one output unit in a unit row, each with its own native cascode, and the cascode gate bias | `iref` (reference input and unit gates), `out` (output cascode drain, metal2), `vcas` (cascode gate), `vdda`, `vss` |
-| `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
+| `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source, 31 pad switches on each gate and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
 | `current_cell` | The 1 LSB switched current cell: `cascode_mirror` with its output cascode driving `switch_pair` | `outp`, `outn`, `gp`, `gn`, `iref`, `vdda`, `vss` |
+| `srd_1`, `srd_32` | The swing-reduced driver for a 1 LSB and a 32 LSB switch | `in`, `inb` (inputs, metal1), `out` (switch gate, metal1), `vdd`, `vss` |
+| `switch_pair_32` | The 32 LSB switch pair, W = 13.44 µm, with one dummy switch at each end and no pads | As `switch_pair` |
+| `latch` | The dynamic D latch, transparent while `clk` is high, with matched outputs | `d`, `clk`, `q`, `qb` (metal1), `vdd`, `vss` |
 | `unit_array` | The DAC's 19 × 19 array of `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) in the `hierarchical` sequence, with a p+ guard ring and a tap strip under every row | `u1` to `u7`, `b16`, `b8`, `b4`, `b2`, `b1`, `ref1` to `ref4` (drains, metal3), `g` (gates, metal2), `vss` (metal1) |
 
 `unit_row_f2` and `switch_pair` pass DRC, LVS and extraction in the sign-off run. No testbench measures them on their own. The switch pair is measured inside `current_cell`.
@@ -91,6 +94,34 @@ The generator refuses an even core, a core too small for its units, and a source
 
 Every unit's drain is taken by a metal1 jumper over its own gate to a metal2 track of its source, which runs up its column. Each column holds one track for each source present in it. The tracks of a source end on its own metal3 bus above the array, which carries its port label. The source stripes go down to a metal1 rail over a tap strip under every row, and metal2 straps in every column gap join the rails into a ground mesh. The tap strips belong to the guard ring and join its metal1 at both ends.
 
+### Swing-reduced driver
+
+The driver drives its switch gate to the supply to turn the switch on, and to a reduced low level to turn it off. The input `in` high pulls the output low, and `inb` is the complementary input, which the other driver of the pair receives as its `in`.
+
+| Device | Type | W/L (µm) | Connection | Role |
+|---|---|---|---|---|
+| M2 | `pfet_01v8` | 3 / 0.15 | gate `in`, from `vdd` to `out` | Pulls the output to the rail |
+| Ms | `nfet_01v8_lvt` | 0.42 / 0.15 | gate `in`, from `out` to `x` | Switches the pull-down |
+| Mb | `nfet_01v8_lvt` | 0.42 / 16 | gate `vdd`, from `x` to `vss` | Limits the static current |
+| M3 | `nfet_03v3_nvt` | three of 0.42 / 0.9 in series | every gate at `vdd`, from `vdd` to `out` | Holds the low level |
+| M5 | `pfet_01v8_hvt` | 1 / 0.25 | gate `inb`, from `out` to `vss`, body at `vdd` | Pulls hard until the output nears its threshold |
+
+Every driver keeps the sizes above for switches of up to 32 LSB, so the 1 LSB and the 32 LSB drivers are the same circuit. A smaller switch instead pads each of its gates with dummy unit switches whose drain and source sit on the common source, up to the gate width of the 32 LSB switch, so that every weight hands its current over at the same moment. The 1 LSB switch pair carries 31 pads on each gate. A gate load with its channel at ground was tried first and made the 1 LSB switch late by up to 25 ps, because its channel stays inverted over the whole swing while a switch's channel vanishes as the gate falls toward the common source. The pads also couple the slow final approach of the off-going gate into the common source, so the fall trial's rising 1 LSB output, scaled 255 times in the full-scale output model, settles in 5.6 ns to 8.9 ns against the 4.5 ns of `driver_settling`. The 32 LSB pair settles in 3.7 ns to 3.9 ns. `doc/trials/srd_fall.md` gives the figures.
+
+The plan's single native diode left the low level only 13 mV (1 LSB) and 36 mV (32 LSB) below the off switch's 0.1 % turn-off point at sf, 85 °C and 1.425 V. Three natives in series with their gates at the supply hold the level lower, by more at the hot, slow corners where the margin is smallest, and keep the margin above 165 mV over the whole grid of corners, temperatures and supplies. `doc/trials/srd_level.md` records each attempt with its worst margin, and `doc/trials/srd_fall.md` the transient trial at the six corners.
+
+### Dynamic latch
+
+The latch passes `d` through a transmission gate to the storage node `s1` and an inverter to `qb`, and passes the complement `db` from an input inverter through a matched transmission gate to `s2` and a matched inverter to `q`. Both outputs therefore switch together at the rising clock edge, so the two switches of a pair are never both off for an inverter delay. A local inverter makes `clkb` for the p-channel halves of the transmission gates. The storage nodes hold their charge while the clock is low, so you must not stop the clock low for longer than the droop allows. Idle the clock high.
+
+| Device | Type | W/L (µm) |
+|---|---|---|
+| Input and clock inverters | `nfet_01v8` and `pfet_01v8` | 0.42 and 1.16 / 0.15 (the reference inverter of `doc/sizing/gates.md`) |
+| Transmission gates | `nfet_01v8` and `pfet_01v8` | 0.42 / 0.3 each |
+| Output inverters | `nfet_01v8` and `pfet_01v8` | 2.0 and 0.84 / 0.15 |
+
+The transmission gates are 0.3 µm long so that both of their stripes can leave on metal2 side by side. A storage node rises more slowly through its transmission gate than it falls, so the output inverters switch low (strong n-channel, weak p-channel) to bring the two outputs closer together. The outputs still switch 180 ps apart on the extracted latch at tt (37 ps on the schematic), against the 50 ps at which the review found trouble, so the latch does not yet meet R18. The long metal1 tracks of the storage nodes in the present one-row layout add most of the difference.
+
 ### Guard ring
 
 The `guard_ring` primitive draws a p+ tap ring in the substrate or an n+ tap ring in an n-well around an enclosed box, strapped with local interconnect and metal1, with tap strips across the box at a given pitch. It refuses a box whose middle lies more than 15 µm from a tap. The ring-continuity check (`python -m penvane.checks.ring build/gds`) reads each built GDS with KLayout, clips the tap to the ring's band and requires it, on its own, to form one closed loop around the enclosed box. The local interconnect of the ring is checked the same way as a separate rule. A gap in the tap under continuous metal therefore fails, and the check reports it as a ring gap.
@@ -118,6 +149,8 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `mirror_dc` | `ratio_error_pct` | 10 µA into `iref`, output swept from 0.5 V to the supply in 5 mV steps, largest of \|Iout × 4 / Iref − 1\| |
 | `cell_dc` | `rout_mohm`, `compliance_v` | On gate at the supply, off gate at 0.9 V. The output is swept from 0 V to the supply. The compliance is the lowest output from which the current stays within 0.1 % of its value at the supply. The output resistance is taken from an AC point at 1 Hz at the minimum output, 0.319 V below the supply. The bench also prints `cs_v`, `unit_drain_v`, `vcas_v` and `cascode_vds_v` at the minimum output |
 | `array_dc` | `systematic_error_lsb` | The four reference units in the cross take 10 µA from the supply with their drains on the gates, and every source drain is held at 0.35 V, with no mismatch. The figure is the largest deviation of a source from its weight times the mean unit, in LSB |
+| `srd_dc` | `static_ua`, `level_margin_v` | Each weight has one driver held low and one held high, each on its own supply ammeter, and the low driver holds the off switch of a switch pair whose other gate is at the rail, with an ideal tail of 2.5 µA or 80 µA. A second pair sweeps its off gate to find the turn-off point, where the off switch carries 0.1 % of the pair's current. `static_ua` is the larger supply current of the four drivers and `level_margin_v` the smaller margin of the two weights. The rows over the range run at −40 °C and 85 °C with 1.425 V and 1.575 V at every corner |
+| `latch_tr` | `hold_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. The bench also prints the skew between `q` and `qb`, the delay from the rising clock edge to each output, and the droop of the storage nodes over a 5 ns low clock phase. `benches/make_latch_tr.py` writes the deck |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.
@@ -141,10 +174,14 @@ The figures below come from `make signoff` on the extracted netlists with R and 
 |---|---|---|---|
 | `unit_matching` | σ/mean at most 1.5 % | 1.19 % | tt, 30 samples |
 | `mirror_accuracy` | at most 2 % | 0.50 % | sf_cold |
-| `cell_output_resistance` | at least 200 MΩ | 614 MΩ | ss_cold |
-| `cell_compliance` | at most 1.05 V | 0.741 V | ff_cold |
-| `switch_timing_spread` | σ at most 20 ps | 6.9 ps | tt, 30 samples |
+| `cell_output_resistance` | at least 200 MΩ | 612 MΩ | ss_cold |
+| `cell_compliance` | at most 1.05 V | 0.742 V | ff_cold |
+| `switch_timing_spread` | σ at most 20 ps | 7.6 ps | tt, 30 samples |
 | `array_systematic_error` | at most 0.1 LSB | 0.0063 LSB | ff_cold |
+| `srd_static_current` | at most 10 µA | 4.91 µA | ff_cold |
+| `srd_static_range` | at most 10 µA | 4.91 µA | ff_cold, −40 °C, 1.575 V |
+| `srd_level_margin` | at least 0.1 V | 0.169 V | sf_cold, 85 °C, 1.425 V |
+| `latch_hold` | at most 1000 ps | −50 ps | ff_cold |
 
 The 30 samples of `unit_matching` give σ/mean to about ±13 %. The unit-area procedure measured 1.01 % for the same unit over 200 samples.
 

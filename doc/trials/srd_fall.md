@@ -1,64 +1,109 @@
 # SRD fall trial
 
-This trial checks whether the swing-reduced driver (SRD) can turn off a 32 LSB switch fast enough at the slow corners. It tests the planned driver, then a first try of the proposed fix, which is a short pull-down to a low-level rail. Nothing here is sized or signed off. The decks use ideal sources for the tail current, the low rail and the output model.
+This trial checks how fast the committed swing-reduced driver (SRD) hands a switch pair over at the six sign-off corners, and whether the 1 LSB and the 32 LSB switches turn over at the same moment. It uses the netlists of `srd_32`, `srd_1` and both switch pairs as committed, with ideal sources for the tail current and a behavioural output model. Nothing here is signed off. The DC level of the driver is set in the [level-margin trial](srd_level.md).
 
 ## Circuit
 
-The planned driver is the inverting SRD without its upper clamp. M2 (`pfet_01v8`, 1/0.15 µm) pulls the output to VDD when the input is low. When the input is high, M1 (`nfet_01v8_lvt`, 0.42/8 µm, source at ground) sinks current from the output, and M3 (`nfet_03v3_nvt`, 0.42/0.9 µm, gate and drain at VDD, source at the output, body at ground) holds the output at VDD minus its Vgs. The static current in the low state is M1's saturation current. This is the reading of the plan that reproduces the earlier trial. With all six corners run, the low level spans 0.809 V to 0.983 V and the static current 3.38 µA to 10.08 µA. At tt the figures are 0.941 V and 5.62 µA.
+When the input is low, M2 pulls the output to the supply. When the input rises, M5 is turned on by the complementary input `inb` and pulls the output down hard until the output nears its threshold. Ms and the long Mb then carry the small static current, and the native stack holds the low level. `srd_1` and `srd_32` are the same circuit.
 
-The fixed driver keeps M2 and replaces M1 and M3 with one `nfet_01v8_lvt` of L = 0.15 µm from the output to a low rail. An ideal buffer holds that rail at the planned driver's own low level at each corner. The pull-down body sits either on the p-substrate (`well_at_rail=0`) or in an isolated p-well tied to the rail (`well_at_rail=1`).
+| Device | Type | W/L (µm) |
+|---|---|---|
+| M2, pull-up | `pfet_01v8` | 3/0.15 |
+| Ms, pull-down | `nfet_01v8_lvt` | 0.42/0.15 |
+| Mb, limiter | `nfet_01v8_lvt` | 0.42/16 |
+| M3_1 to M3_3, holders | `nfet_03v3_nvt` | 0.42/0.9 each |
+| M5, accelerator | `pfet_01v8_hvt` | 1/0.25 |
 
-The load is a 32 LSB switch pair (two `nfet_01v8_lvt`, 13.44/0.15 µm, body at ground) with an ideal 80 µA tail and 500 Ω from each drain to VDD. Each gate has its own driver, and the two inputs are complementary 0/VDD steps with 50 ps edges. Junction areas come from the device widths. Wiring capacitance is not included.
+The smaller switch is matched to the driver by its gate load instead. Each gate of the 1 LSB pair carries 31 pads, which are dummy unit switches whose drain and source sit on the common source, so the gate width on each driver is 13.44 µm at both weights.
+
+| Pair | Switch W/L (µm) | Pads on each gate | Tail |
+|---|---|---|---|
+| `switch_pair_32` | 13.44/0.15 | none | 80 µA |
+| `switch_pair` | 0.42/0.15 | 31 of 0.42/0.15 | 2.5 µA |
+
+Each drain has 500 Ω to the supply. Both weights are in the same deck and share the inputs, which are complementary steps between 0 V and the supply with 50 ps edges. Each gate has its own driver on its own supply ammeter, and the `inb` of each driver is the input of the other. Every diffusion gets the 0.29 µm contact region of a single finger. Wiring capacitance is not included.
+
+Note that the ideal tail keeps sinking its current while both switches are nearly off. The common source therefore dips during the handover by 0.08 V to 0.25 V at 32 LSB. At 1 LSB the pads hold it within 0.05 V. A cascoded tail with limited headroom will not follow such a dip, and you should repeat the timing with the real current cell.
 
 ## Running the trial
 
-The two decks are `srd_fall.sp` (planned) and `srd_fall_fix.sp` (fix). Both default to ss_cold. `srd_fall.sh` rewrites the corner lines, runs ngspice in batch two corners at a time and prints the `RESULT` lines. Working files go to `/tmp/srd_trial` unless `SRD_TRIAL_DIR` is set. The figures below came from these commands, run from `doc/trials`:
+Run the script from the repository root. You can name corners to run only those.
 
 ```
-./srd_fall.sh srd_fall.sp tt ss_cold ss_hot ff_cold sf_cold fs_hot
-./srd_fall.sh srd_fall_fix.sp ss_cold ss_hot
-SRD_TRIAL_DIR=/tmp/srd_trial/well ./srd_fall.sh srd_fall_fix.sp wdown=4 well_at_rail=1 ss_cold ss_hot
+.venv/bin/python doc/trials/srd_fall.py
 ```
+
+The decks take the models from `$PDK_ROOT` through `Kit().header`, and the corners come from `signoff/cells.limits.toml`. Working files go to `build/trials/srd_fall/`. The six corners take about 80 s with 4 workers. The script prints the two tables below and the figures of each step. The transient uses a 1 ps maximum step. At tt and ss_hot, a 0.25 ps step moved no 50/50 time by more than 0.1 ps and no settle time by more than 0.01 ns.
 
 ## Measurements
 
-Every time is taken from the 50 % point of the input edge. The pair is split by the channel current of each switch (the BSIM4 `id` output). The drain terminal current is not used for this, because while the gate moves it carries about 1 µA of Cgd displacement current, which is more than the 1 % point.
+Every time is taken from the 50 % point of the input edge. The pair is split by the channel current of its two switches (the BSIM4 `id` output of `xsp` and `xsn`), because while the gates move the drain terminal current carries Cgd displacement current larger than the 1 % point. The pads carry no channel current and are left out.
 
 | Figure | Definition |
 |---|---|
+| Low level | Static voltage of the off gate before the first edge |
+| Static, low / high | Supply current of the driver in the low and the high state |
 | Off-gate peak | Highest voltage of the off-going gate after the edge |
+| Off-gate minimum | Lowest voltage of the off-going gate after the edge |
 | Fall | Time until the off-going switch carries less than 1 % of the pair |
 | 50/50 | Time until the on-going switch carries half of the pair |
 | Transfer | Time from 50/50 until the on-going switch carries 99.8 % |
-| Output settle | Time until a full-scale output settles within 0.5 LSB |
+| Output settle | Time after which a full-scale output stays within 0.5 LSB of its final value, on either side |
 
-The output settle figure models a 0 to 255 step. The drain current of one switch is scaled to 637.5 µA and fed into 500 Ω in parallel with 1.2 pF, so every source is assumed to switch like this one. The rising output is driven by the on-going switch, and the falling output by the off-going one. A pure RC step would take ln(510) × 0.6 ns = 3.74 ns.
+The output settle figure models a 0 to 255 step. The drain terminal current of one switch of the pair is scaled to 637.5 µA and fed into 500 Ω in parallel with 1.2 pF, as if every source switched like this one. The rising output is driven by that switch turning on and the falling output by the same switch turning off. A pure RC step would take ln(510) × 0.6 ns = 3.74 ns.
 
 ## Results
 
-The two steps give the same switch figures because the pair is symmetric, so one row is given for each case.
+Each deck runs both steps. The table gives the larger of the two steps' figures for the peak and the times, and the lower of the two for the minimum.
 
-| Corner | Driver | Low level (V) | Static, low / high (µA) | Off-gate peak (V) | Fall (ns) | 50/50 (ns) | Transfer (ns) | Output settle, rise / fall (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | planned | 0.941 | 5.62 / 0.00 | 2.24 | 1.52 | 1.02 | 0.66 | 4.63 / 4.93 |
-| ss_cold | planned | 0.809 | 5.28 / 0.00 | 2.18 | 1.61 | 1.20 | 0.54 | 4.78 / 5.09 |
-| ss_hot | planned | 0.886 | 3.38 / 0.00 | 2.13 | 2.45 | 1.47 | 1.31 | 4.74 / 5.72 |
-| ff_cold | planned | 0.983 | 10.08 / 0.00 | 2.35 | 0.87 | 0.66 | 0.29 | 4.35 / 4.46 |
-| sf_cold | planned | 0.921 | 7.02 / 0.00 | 2.17 | 1.30 | 1.00 | 0.41 | 4.69 / 4.81 |
-| fs_hot | planned | 0.954 | 4.86 / 0.00 | 2.30 | 1.59 | 0.91 | 0.90 | 4.35 / 4.96 |
-| ss_cold | fix, W = 1 µm, substrate | 0.809 (rail) | 0.00 / 0.00 | 1.54 | not reached | not reached | not reached | not reached |
-| ss_hot | fix, W = 1 µm, substrate | 0.886 (rail) | 0.00 / 0.00 | 1.56 | not reached | not reached | not reached | not reached |
-| ss_cold | fix, W = 4 µm, p-well on rail | 0.809 (rail) | 0.00 / 0.00 | 1.62 | 3.86 | 1.52 | 3.17 | 5.45 / 10.08 |
-| ss_hot | fix, W = 4 µm, p-well on rail | 0.886 (rail) | 0.00 / 0.00 | 1.63 | 2.80 | 0.97 | 2.52 | 4.33 / 6.56 |
+| Corner | Weight (LSB) | Low level (V) | Static, low / high (µA) | Off-gate peak (V) | Off-gate minimum (V) | Fall (ns) | 50/50 (ns) | Transfer (ns) | Output settle, rise / fall (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32 | 0.853 | 2.69 / 0.00 | 1.58 | 0.814 | 0.07 | 0.052 | 0.03 | 3.86 / 3.77 |
+| tt | 1 | 0.853 | 2.69 / 0.00 | 1.57 | 0.782 | 0.07 | 0.051 | 0.02 | 7.28 / 3.77 |
+| ss_hot | 32 | 0.803 | 1.57 / 0.00 | 1.51 | 0.793 | 0.10 | 0.066 | 0.06 | 3.85 / 3.82 |
+| ss_hot | 1 | 0.803 | 1.57 / 0.00 | 1.49 | 0.765 | 0.10 | 0.065 | 0.05 | 8.93 / 3.78 |
+| ss_cold | 32 | 0.735 | 2.44 / 0.00 | 1.51 | 0.735 | 0.10 | 0.077 | 0.03 | 3.71 / 3.92 |
+| ss_cold | 1 | 0.735 | 2.44 / 0.00 | 1.50 | 0.735 | 0.09 | 0.074 | 0.03 | 6.99 / 3.88 |
+| ff_cold | 32 | 0.894 | 4.93 / 0.00 | 1.66 | 0.829 | 0.05 | 0.042 | 0.01 | 3.83 / 3.78 |
+| ff_cold | 1 | 0.894 | 4.93 / 0.00 | 1.65 | 0.801 | 0.05 | 0.042 | 0.01 | 5.68 / 3.80 |
+| sf_cold | 32 | 0.840 | 3.44 / 0.00 | 1.50 | 0.810 | 0.08 | 0.061 | 0.02 | 3.82 / 3.79 |
+| sf_cold | 1 | 0.840 | 3.44 / 0.00 | 1.49 | 0.778 | 0.07 | 0.060 | 0.02 | 5.59 / 3.79 |
+| fs_hot | 32 | 0.840 | 2.51 / 0.00 | 1.65 | 0.785 | 0.07 | 0.047 | 0.03 | 3.90 / 3.75 |
+| fs_hot | 1 | 0.840 | 2.51 / 0.00 | 1.64 | 0.755 | 0.06 | 0.047 | 0.03 | 8.18 / 3.74 |
 
-"Not reached" means not within the 20 ns after the edge. Static currents below 1 nA are given as 0.00. The current drawn from the low rail is not counted.
+High-state currents are below 20 pA and are given as 0.00.
+
+The plan requires every weight to reach its 50/50 point within 20 ps of the others. The table below is taken from the first step, and the second step gives the same skew to 0.1 ps. Mid-swing is halfway between the supply and the driver's low level.
+
+| Corner | 50/50, 1 / 32 LSB (ps) | Skew (ps) | Off-going gate at mid-swing, 1 / 32 LSB (ps) | On-going gate at mid-swing, 1 / 32 LSB (ps) | Within 20 ps |
+|---|---|---|---|---|---|
+| tt | 50.9 / 51.5 | −0.6 | 68.4 / 61.5 | 39.7 / 42.3 | yes |
+| ss_hot | 64.4 / 65.3 | −0.9 | 102.5 / 88.7 | 43.8 / 46.8 | yes |
+| ss_cold | 74.3 / 76.8 | −2.5 | 113.6 / 93.3 | 57.1 / 63.7 | yes |
+| ff_cold | 42.0 / 42.2 | −0.2 | 49.1 / 45.5 | 37.0 / 39.3 | yes |
+| sf_cold | 59.5 / 61.2 | −1.7 | 56.5 / 51.3 | 62.1 / 81.0 | yes |
+| fs_hot | 46.6 / 46.9 | −0.3 | 71.0 / 65.7 | 31.7 / 32.8 | yes |
 
 ## Findings
 
-The case holds for the planned driver, but the mechanism differs from the hand estimate. When the input rises, M1's 3.4 µm² gate (about 28 fF) turns on, and its channel charge and Cgd push the off-going gate up to about 2.2 V, well above VDD. M1 must then pull the gate down from there with only a few microamps. At ss_cold the off-going switch drops below 1 % of the pair 1.61 ns after the input edge, and the full-scale output settles in 4.78 ns (rising) and 5.09 ns (falling). At ss_hot the figures are 2.45 ns, 4.74 ns and 5.72 ns. The output RC alone takes 3.74 ns, so the driver uses 1.0 ns to 2.0 ns of the 1.3 ns that the plan leaves at the slow corner. That is before the latch delay is added, so the 5 ns settling target fails at both ss corners. The static current (3.38 µA at ss_hot) is well below the 20 µA assumed for the timing spread, as the case says.
+The driver turns either switch off in 0.05 ns to 0.10 ns, and the 1 LSB switch reaches its 50/50 point 0.2 ps to 2.5 ps ahead of the 32 LSB switch. The off-going gate rises at most 0.09 V above the supply (1.66 V at ff_cold), and the static current stays below 5 µA. The 32 LSB output settles in 3.71 ns to 3.92 ns, which is within 0.2 ns of the pure RC step.
 
-The kit's models are quasi-static, so M1's channel transit time is not modelled directly. Two side runs at ss_cold were made from modified copies of `srd_fall.sp`, which are not kept. In the first, M1 was built as four 0.42/2 µm devices in series. In the second, `trnqsmod=1` was set on M1 with `alter` before the transient. The gate peak fell to 1.55 V and 1.85 V, but the output settled in 4.91/5.17 ns and 4.92/5.20 ns, so the conclusion holds.
+The pads slow the settling of the 1 LSB rising output to 5.59 ns to 8.93 ns. After the handover, the off-going gate takes several nanoseconds to reach its low level. At 1 LSB it first undershoots by up to 0.09 V (ff_cold), and at ss_cold it approaches from above. The 62 pads tie the common source capacitively to both gates, so this slow approach moves the common source and with it the current of the on switch. In the waveforms 2 ns after the edge, the on switch carries 2.5 % less than its final current at tt and 5.1 % more at ss_cold, which shows as an overshoot of 7 LSB in the output model. The falling output is not affected, because the switch that drives it is then off. With the pads removed from the 1 LSB pair and the driver unchanged, the rising output settled in 3.96 ns at tt and 3.89 ns at ss_cold.
 
-The proposed fix does not work as described. The pull-down's gate drive is only VDD minus the low level, 0.62 V at ss_cold and 0.54 V at ss_hot. With its body on the substrate and its source at about 0.8 V, its threshold is 0.84 V at ss_cold, so it never turns on. The off-going gate stays near 1.53 V, and the pair does not switch. With the pull-down in an isolated p-well on the rail and widened to 4 µm, it switches, but the fall takes 3.86 ns at ss_cold and 2.80 ns at ss_hot. That is slower than the planned driver. Removing M1 also reduces the gate kick to about 1.6 V, from about 2.2 V.
+The output model multiplies the 1 LSB current by 255, so it overstates the effect on the real output, where the 1 LSB source carries 1/255 of full scale and a 7 LSB error of the model is 0.03 LSB. Note that the `driver_settling` limit of 4.5 ns in `signoff/cells.limits.toml` takes the worse weight of this model, and the 1 LSB figures break it at every corner. How the limit treats the padded weights must be decided before the `driver_tr` bench is built. The sources of 2 LSB to 16 LSB were not run.
 
-You should not carry the fix into layout in this form. A pull-down from a 0.8 V to 0.9 V rail needs more than VDD as gate drive, or a device whose drive does not depend on VDD minus the low level. These options have not been simulated. Every fix, and the final planned driver, must be checked for fall time into a 32 LSB switch at all six corners, including the latch delay and the above-VDD kick on the off-going gate.
+## Matching the two weights
+
+Every attempt was measured with this script at the six corners. A positive skew means that the 1 LSB switch is late.
+
+| 1 LSB driver and gate load | Skew (ps) | Over 20 ps |
+|---|---|---|
+| Pull-up and accelerator at the minimum width, `mload` of 1.46/0.15 µm with source and drain at ground | −14.9 to −32.2 | ss_hot, ss_cold, sf_cold |
+| The 32 LSB driver, `mload` of 14 fingers of 0.93/0.15 µm (13.02 µm) with source and drain at ground | +11 to +25.1 | ss_cold, and sf_cold at +20.0 |
+| The 32 LSB driver, 31 pads on each gate with drain and source on the common source | −0.2 to −2.5 | none |
+
+In the first scheme, the off-going 1 LSB gate reached mid-swing 26 ps to 62 ps earlier than the 32 LSB gate. At the minimum width of 0.42 µm, M5 was three times as strong for the gate width it drove as at 32 LSB, and the 1 LSB gate undershot to 0.36 V to 0.39 V. Giving the 1 LSB driver the 32 LSB sizes and a gate load of the full width turned this into a delay (ss_cold +25.1 ps, sf_cold +20.0 ps, ss_hot +15.2 ps, tt +13.6 ps). A gate over a grounded channel stays inverted over the whole swing, while the channel of the switch vanishes as its gate falls toward the common source, so the load was too heavy at the end of the off-going edge. The pads see the same gate-to-source voltage as the switch, and their channels come and go with it.
+
+## Earlier drivers
+
+The first version of this trial drove only the 32 LSB pair, from the plan's driver with a 0.42/8 µm pull-down and a single native holder. Its off-going gate was kicked to about 2.2 V, the fall took 0.87 ns (ff_cold) to 2.45 ns (ss_hot), and the full-scale output settled in 4.35 ns to 5.72 ns, so the 5 ns target failed at both ss corners. A fix with a pull-down to a separate low rail did not turn on with its body on the substrate. In an isolated p-well it switched, but more slowly than the planned driver (a fall of 3.86 ns at ss_cold). Those decks named a fixed kit path and have been removed.
