@@ -280,16 +280,14 @@ the work will build it.
      - Ms, Mb and M3 sit at the minimum width, and M2 reaches it at 4 LSB and
        M5 at 8 LSB, so a 1 LSB driver switched its gate 33 ps sooner than the
        32 LSB driver at half current at ss_hot.
-     - Every driver keeps its 32 LSB sizes, and a smaller switch pads each
-       gate with dummy unit switches whose drain and source sit on the common
-       source, up to the gate width of the 32 LSB switch (31 pads for 1 LSB).
-       A gate load with its channel at ground made the 1 LSB switch late by
-       up to 25 ps, because that channel never turns off.
-     - ``tests/test_srd.py`` and ``tests/test_switch_pair.py`` check the
-       driver sizes and the pads, and ``doc/trials/srd_fall.md`` compares the
-       50/50 times of the 1 LSB and 32 LSB pairs at the six corners. The
-       ``driver_tr`` row ``driver_edge_skew`` is not built yet and comes with
-       the latch and the switch driver.
+     - Not fixed yet. Every driver keeps its 32 LSB sizes. Pads of dummy
+       unit switches on the small switch gates (the ``pads`` parameter of
+       ``switch_pair``) matched the weights within 2.5 ps with an ideal tail,
+       but loaded the 1 LSB common source of the real cell so that it
+       settled in 10 ns to 18 ns, so they are not used.
+     - ``doc/trials/srd_fall.md`` records the attempts. The ``driver_tr``
+       row ``driver_edge_skew`` runs on the extracted switch drivers and
+       current cells and stays open at 31 ps to 126 ps.
    * - R18. The latch's late complementary output breaks both switches
      - Moderate
      - A latch of a transmission gate and an inverter delivers its

@@ -57,7 +57,7 @@ def test_size_past_bins_refused(changes):
     ({"references": 3}, "references"),
     ({"references": 10}, "references"),
     ({"ratio": 0}, "ratio"),
-    ({"ratio": 9}, "ratio"),
+    ({"ratio": 33}, "ratio"),
     ({"replicas": 0}, "replicas"),
     ({"replicas": 7}, "replicas"),
     ({"dummies": -1}, "dummies"),
@@ -166,15 +166,14 @@ def test_netlist_wires_the_mirror(changes):
         assert (gate, source) == ("iref", "vss")
         assert devices[f"c{name}"][:3] == ("iref", "vcas", drain)
 
-    # Check each output unit feeds its own cascode
-    output_drains = [devices[name][0] for name in outputs]
-    assert len(set(output_drains)) == mirror.ratio
+    # Check the output units share one drain node under their cascodes, one cascode each
+    output_drains = {devices[name][0] for name in outputs}
+    assert output_drains == {"du"}
+    users = sorted(other for other, device in devices.items() if "du" in device[:3])
+    assert users == sorted(outputs + [f"c{name}" for name in outputs])
     for name in outputs:
-        drain, gate, source = devices[name][:3]
-        assert (gate, source) == ("iref", "vss")
-        users = [other for other, device in devices.items() if drain in device[:3] and other != name]
-        assert users == [f"c{name}"]
-        assert devices[f"c{name}"][:3] == ("out", "vcas", drain)
+        assert devices[name][1:3] == ("iref", "vss")
+        assert devices[f"c{name}"][:3] == ("out", "vcas", "du")
 
     # Check the cascode gates and the replica stack
     for name in cascodes + replicas:
@@ -199,7 +198,7 @@ def test_ratio_two_has_two_output_cascodes():
     assert named(devices, r"u\d*") == ["u1", "u2"]
     assert named(devices, r"cu\d*") == ["cu1", "cu2"]
     assert devices["cu1"][0] == devices["cu2"][0] == "out"
-    assert devices["cu1"][2] == devices["u1"][0] != devices["cu2"][2] == devices["u2"][0]
+    assert devices["cu1"][2] == devices["u1"][0] == devices["cu2"][2] == devices["u2"][0] == "du"
 
 
 @pytest.mark.parametrize("changes", [{"ratio": 2}, {"references": 2}], ids=edge_id)

@@ -104,11 +104,11 @@ def test_labelled_ports_are_the_ports(dummies):
 
 
 def test_pads_sit_on_the_common_source_and_the_gates():
-    from penvane.cells import SWITCH_PAIR
-    netlist = SWITCH_PAIR.spice()
+    padded = replace(SWITCH_PAIR, name="padded_pair", pads=31)
+    netlist = padded.spice()
     pads = [line.split() for line in netlist.splitlines() if line.startswith("xpad_")]
-    print(f"{len(pads)} pads in {SWITCH_PAIR.name}")
-    assert len(pads) == 2 * SWITCH_PAIR.pads == 62
+    print(f"{len(pads)} pads in {padded.name}")
+    assert len(pads) == 2 * padded.pads == 62
     for name, drain, gate, source, body, *_ in pads:
         assert (drain, source, body) == ("cs", "cs", "vss")
         assert gate == ("gp" if name.startswith("xpad_p") else "gn")

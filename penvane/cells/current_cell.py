@@ -1,13 +1,14 @@
 # Switched current cell and its parts
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from penvane.cells.sizes import (CASCODE_LENGTH, CASCODE_WIDTH, REPLICA_LENGTH, REPLICAS, UNIT_LENGTH,
                                  UNIT_WIDTH)
+from penvane.cells.driver import SWITCH_PAIR_32
 from penvane.kit import DEFAULT_KIT
 from penvane.primitives.base import ParameterError
 from penvane.primitives.cascode_mirror import CascodeMirror
 from penvane.primitives.drawn import DrawnPrimitive
-from penvane.primitives.geometry import VIA, Drawing, box, via1
+from penvane.primitives.geometry import METAL_SPACE, VIA, VIAS, Drawing, box, via1
 from penvane.primitives.switch_pair import SwitchPair
 
 # Rise of the switch row above the mirror's output pad (um)
@@ -16,7 +17,18 @@ WELL_CLEARANCE = 1.0
 
 # Search for a free column for the vss strap (um)
 STRAP_STEP = 0.1
-STRAP_SEARCH = 2000
+STRAP_SEARCH = 6000
+
+
+def clear(obstacles, shape):
+    """True where a new shape keeps the metal spacing from every obstacle on its metals."""
+    layers = set(VIAS.get(shape.layer, (shape.layer,)))
+    for other in obstacles:
+        if other.right < shape.left - METAL_SPACE or other.left > shape.right + METAL_SPACE:
+            continue
+        if layers & set(VIAS.get(other.layer, (other.layer,))) and shape.gap(other) < METAL_SPACE:
+            return False
+    return True
 
 
 @dataclass(frozen=True)
@@ -60,22 +72,27 @@ class CurrentCell(DrawnPrimitive):
             via1(drop, join.bottom + VIA / 2, "cs"),
         ])
 
-        # Strap the switch row's rail to the mirror's at the first free column over both rails
+        # Strap the switch row's rail to the mirror's at the nearest free column over the mirror's rail,
+        # stretching the switch row's rail out to it where the column lies beyond its ends
         upper = switches["vss"]
         ground = mirror["vss"]
         level = (upper.bottom + upper.top) / 2
         floor = (ground.bottom + ground.top) / 2
-        start = max(upper.left, ground.left) + VIA
-        end = min(upper.right, ground.right) - VIA
+        start, end = ground.left + VIA, ground.right - VIA
+        middle = (upper.left + upper.right) / 2
+        columns = sorted((round(start + step * STRAP_STEP, 3) for step in range(STRAP_SEARCH)
+                          if start + step * STRAP_STEP <= end), key=lambda column: abs(column - middle))
+        obstacles = [shape for shape in drawing.shapes() if shape.net and shape.net != "vss"
+                     and shape.top >= floor - 1 and shape.bottom <= level + 1]
         strap = None
-        for step in range(STRAP_SEARCH):
-            column = round(start + step * STRAP_STEP, 3)
-            if column > end:
-                break
+        for column in columns:
             shapes = [via1(column, level, "vss"),
                       box("m2", column - VIA / 2, floor - VIA / 2, column + VIA / 2, level + VIA / 2, "vss"),
                       via1(column, floor, "vss")]
-            if all(drawing.fits(shape) for shape in shapes):
+            if not upper.left + VIA <= column <= upper.right - VIA:
+                shapes.append(box("m1", min(column - VIA / 2, upper.right - VIA), upper.bottom,
+                                  max(column + VIA / 2, upper.left + VIA), upper.top, "vss"))
+            if all(clear(obstacles, shape) for shape in shapes):
                 strap = shapes
                 break
         if strap is None:
@@ -96,6 +113,11 @@ CASCODE_MIRROR = CascodeMirror(name="cascode_mirror", unit_width=UNIT_WIDTH, uni
                                replicas=REPLICAS, replica_length=REPLICA_LENGTH)
 
 # The 1 LSB switch pair, its gates padded to the load of the 32 LSB switch
-SWITCH_PAIR = SwitchPair(name="switch_pair", pads=31)
+SWITCH_PAIR = SwitchPair(name="switch_pair", pads=0)
 
 CURRENT_CELL = CurrentCell(name="current_cell", mirror=CASCODE_MIRROR, pair=SWITCH_PAIR)
+
+# The 32 LSB source, each output unit under its own cascode, for the driver bench
+CASCODE_MIRROR_32 = replace(CASCODE_MIRROR, name="cascode_mirror_32", ratio=32)
+
+CURRENT_CELL_32 = CurrentCell(name="current_cell_32", mirror=CASCODE_MIRROR_32, pair=SWITCH_PAIR_32)

@@ -69,8 +69,8 @@ class CascodeMirror(DrawnPrimitive):
         if self.references not in (2, 4, 6, 8):
             raise ParameterError(f"references={self.references}: 2, 4, 6 or 8 reference units, "
                                  "half on each side of the output")
-        if not 1 <= self.ratio <= 8:
-            raise ParameterError(f"ratio={self.ratio}: the output holds 1 to 8 units")
+        if not 1 <= self.ratio <= 32:
+            raise ParameterError(f"ratio={self.ratio}: the output holds 1 to 32 units")
         if not 1 <= self.replicas <= 6:
             raise ParameterError(f"replicas={self.replicas}: the replica stack holds 1 to 6 devices")
         if not 0 <= self.dummies <= 4:
@@ -93,6 +93,11 @@ class CascodeMirror(DrawnPrimitive):
         nets += [f"dr{index}" for index in range(half + 1, self.references + 1)]
         return nets + ["pbias"]
 
+    @staticmethod
+    def drain_net(slot):
+        """Net of a unit drain: every output unit shares du, so its cascodes work in parallel."""
+        return "du" if slot.startswith("du") else slot
+
     def draw(self):
         drawing = Drawing()
         nets = self.unit_nets()
@@ -100,7 +105,7 @@ class CascodeMirror(DrawnPrimitive):
         # Place the unit row
         row = UnitDevice(name=f"{self.name}_units", device=self.unit_device, width=self.unit_width,
                          length=self.unit_length, count=len(nets), dummies=self.dummies, kit=self.kit)
-        renamed = {f"d{index}": net for index, net in enumerate(nets, start=1)}
+        renamed = {f"d{index}": self.drain_net(net) for index, net in enumerate(nets, start=1)}
         renamed["g"] = "iref"
         units = row.drawing()
         names = {f"u{index}": self.unit_name(net) for index, net in enumerate(nets, start=1)}
@@ -109,7 +114,8 @@ class CascodeMirror(DrawnPrimitive):
         drawing.merge(units, nets=renamed)
         drawing.devices = [replace(device, name=names.get(device.name, device.name))
                            for device in drawing.devices]
-        placed = {device.drain: device for device in drawing.devices if device.drain != "vss"}
+        by_name = {device.name: device for device in drawing.devices}
+        placed = {net: by_name[self.unit_name(net)] for net in nets}
         row_bottom = min(shape.bottom for _, shapes in units.groups for shape in shapes)
         rail = next(shape for title, shapes in units.groups if title == "Draw the vss rail"
                     for shape in shapes)
@@ -129,7 +135,7 @@ class CascodeMirror(DrawnPrimitive):
             name = f"c{net[1:]}" if reference else f"cu{net[2:]}"
             cascodes.append(drawing.place(Device(name, self.cascode_device, self.cascode_width,
                                                  self.cascode_length, left, cascode_row, drain, "vcas",
-                                                 net, "vss")))
+                                                 self.drain_net(net), "vss")))
 
         # Place the replica stack to the right of the cascodes, with its ground drop clear of the bias drop
         pitch = round(2 * CONTACT_REGION + self.replica_length + CASCODE_GAP, 3)
@@ -156,6 +162,13 @@ class CascodeMirror(DrawnPrimitive):
                 box("m2", centre - VIA / 2, drain_top - VIA, centre + VIA / 2, stripe.top, cascode.source),
                 via1(centre, stripe.top - VIA / 2, cascode.source),
             ])
+
+        # Join the output unit drains, so that their cascodes share one source
+        outputs = [placed[net].terminal("drain") for net in nets if net.startswith("du")]
+        if len(outputs) > 1:
+            drawing.group("Join the output drains", [
+                box("m2", (outputs[0].left + outputs[0].right) / 2 - VIA / 2, drain_top - VIA,
+                    (outputs[-1].left + outputs[-1].right) / 2 + VIA / 2, drain_top, "du")])
 
         # Take the reference gates from the reference cascode drains
         for cascode in cascodes:

@@ -52,10 +52,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `unit_row` | Four `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) with one dummy at each end and a substrate tap under the `vss` rail | `d1` to `d4` (drains, metal2), `g` (common gate, metal1), `vss` (sources, dummies and substrate, metal1) |
 | `unit_row_f2` | The same row with each unit drawn as two fingers of W = 1.25 µm | As `unit_row` |
 | `cascode_mirror` | Four reference units and one output unit in a unit row, each with its own native cascode, and the cascode gate bias | `iref` (reference input and unit gates), `out` (output cascode drain, metal2), `vcas` (cascode gate), `vdda`, `vss` |
-| `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source, 31 pad switches on each gate and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
+| `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
 | `current_cell` | The 1 LSB switched current cell: `cascode_mirror` with its output cascode driving `switch_pair` | `outp`, `outn`, `gp`, `gn`, `iref`, `vdda`, `vss` |
 | `srd_1`, `srd_32` | The swing-reduced driver for a 1 LSB and a 32 LSB switch | `in`, `inb` (inputs, metal1), `out` (switch gate, metal1), `vdd`, `vss` |
-| `switch_pair_32` | The 32 LSB switch pair, W = 13.44 µm, with one dummy switch at each end and no pads | As `switch_pair` |
+| `switch_pair_32` | The 32 LSB switch pair, W = 13.44 µm, with one dummy switch at each end | As `switch_pair` |
+| `switch_driver_1`, `switch_driver_32` | The latch of one source driving the two swing-reduced drivers of its switch pair, at 1 LSB and 32 LSB | `d`, `clk` (latch inputs, metal1), `gp`, `gn` (switch gates, metal1), `vdd`, `vss` |
+| `current_cell_32` | The 32 LSB source: `cascode_mirror` with 32 output units whose cascodes share one source node, driving `switch_pair_32` | As `current_cell` |
 | `latch` | The dynamic D latch, transparent while `clk` is high, with matched outputs | `d`, `clk`, `q`, `qb` (metal1), `vdd`, `vss` |
 | `unit_array` | The DAC's 19 × 19 array of `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) in the `hierarchical` sequence, with a p+ guard ring and a tap strip under every row | `u1` to `u7`, `b16`, `b8`, `b4`, `b2`, `b1`, `ref1` to `ref4` (drains, metal3), `g` (gates, metal2), `vss` (metal1) |
 
@@ -106,7 +108,7 @@ The driver drives its switch gate to the supply to turn the switch on, and to a 
 | M3 | `nfet_03v3_nvt` | three of 0.42 / 0.9 in series | every gate at `vdd`, from `vdd` to `out` | Holds the low level |
 | M5 | `pfet_01v8_hvt` | 1 / 0.25 | gate `inb`, from `out` to `vss`, body at `vdd` | Pulls hard until the output nears its threshold |
 
-Every driver keeps the sizes above for switches of up to 32 LSB, so the 1 LSB and the 32 LSB drivers are the same circuit. A smaller switch instead pads each of its gates with dummy unit switches whose drain and source sit on the common source, up to the gate width of the 32 LSB switch, so that every weight hands its current over at the same moment. The 1 LSB switch pair carries 31 pads on each gate. A gate load with its channel at ground was tried first and made the 1 LSB switch late by up to 25 ps, because its channel stays inverted over the whole swing while a switch's channel vanishes as the gate falls toward the common source. The pads also couple the slow final approach of the off-going gate into the common source, so the fall trial's rising 1 LSB output, scaled 255 times in the full-scale output model, settles in 5.6 ns to 8.9 ns against the 4.5 ns of `driver_settling`. The 32 LSB pair settles in 3.7 ns to 3.9 ns. `doc/trials/srd_fall.md` gives the figures.
+Every driver keeps the sizes above for switches of up to 32 LSB, so the 1 LSB and the 32 LSB drivers are the same circuit, and the 1 LSB driver therefore switches its small gate sooner than the 32 LSB driver switches its large one. Two ways of matching the weights were tried and neither is kept. A gate load with its channel at ground on a minimum-size 1 LSB driver left it 15 ps to 32 ps early in the fall trial. Pads of dummy unit switches on each gate, with drain and source on the common source (the `pads` parameter of `switch_pair`), matched the weights within 2.5 ps in the fall trial with its ideal tail, but with the real current cell of `driver_tr` they loaded the 1 LSB common source so heavily that its 2.5 µA took 10 ns to 18 ns to settle, and the weights ended 430 ps to 1,190 ps apart. `doc/trials/srd_fall.md` gives the trial figures.
 
 The plan's single native diode left the low level only 13 mV (1 LSB) and 36 mV (32 LSB) below the off switch's 0.1 % turn-off point at sf, 85 °C and 1.425 V. Three natives in series with their gates at the supply hold the level lower, by more at the hot, slow corners where the margin is smallest, and keep the margin above 165 mV over the whole grid of corners, temperatures and supplies. `doc/trials/srd_level.md` records each attempt with its worst margin, and `doc/trials/srd_fall.md` the transient trial at the six corners.
 
@@ -151,6 +153,7 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `array_dc` | `systematic_error_lsb` | The four reference units in the cross take 10 µA from the supply with their drains on the gates, and every source drain is held at 0.35 V, with no mismatch. The figure is the largest deviation of a source from its weight times the mean unit, in LSB |
 | `srd_dc` | `static_ua`, `level_margin_v` | Each weight has one driver held low and one held high, each on its own supply ammeter, and the low driver holds the off switch of a switch pair whose other gate is at the rail, with an ideal tail of 2.5 µA or 80 µA. A second pair sweeps its off gate to find the turn-off point, where the off switch carries 0.1 % of the pair's current. `static_ua` is the larger supply current of the four drivers and `level_margin_v` the smaller margin of the two weights. The rows over the range run at −40 °C and 85 °C with 1.425 V and 1.575 V at every corner |
 | `latch_tr` | `hold_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. The bench also prints the skew between `q` and `qb`, the delay from the rising clock edge to each output, and the droop of the storage nodes over a 5 ns low clock phase. `benches/make_latch_tr.py` writes the deck |
+| `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | Each switch driver, clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA, feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worse edge and weight. `gate_peak_v` is the highest switch gate voltage, `cascode_vds_min_v` the lowest voltage across the output cascode through the edges, and `edge_skew_ps` the difference of the 50 % crossing times of the two weights |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.

@@ -104,6 +104,10 @@ Every attempt was measured with this script at the six corners. A positive skew 
 
 In the first scheme, the off-going 1 LSB gate reached mid-swing 26 ps to 62 ps earlier than the 32 LSB gate. At the minimum width of 0.42 µm, M5 was three times as strong for the gate width it drove as at 32 LSB, and the 1 LSB gate undershot to 0.36 V to 0.39 V. Giving the 1 LSB driver the 32 LSB sizes and a gate load of the full width turned this into a delay (ss_cold +25.1 ps, sf_cold +20.0 ps, ss_hot +15.2 ps, tt +13.6 ps). A gate over a grounded channel stays inverted over the whole swing, while the channel of the switch vanishes as its gate falls toward the common source, so the load was too heavy at the end of the off-going edge. The pads see the same gate-to-source voltage as the switch, and their channels come and go with it.
 
+## With the real current cell
+
+The `driver_tr` testbench later drove the extracted switch drivers into the extracted current cells, with the real mirror and cascode in place of the ideal tail. There the pads of the 1 LSB pair load its common source, which the 2.5 µA of one unit must recover, so the 1 LSB output settled in 10.6 ns to 17.7 ns and the two weights' 50 % points ended 430 ps to 1,190 ps apart over the six corners. Without the pads the same testbench gave 31 ps to 126 ps of skew, and every settling time but one within 4.5 ns to 5.4 ns. The pads are therefore not used, and the weights are not yet matched.
+
 ## Earlier drivers
 
 The first version of this trial drove only the 32 LSB pair, from the plan's driver with a 0.42/8 µm pull-down and a single native holder. Its off-going gate was kicked to about 2.2 V, the fall took 0.87 ns (ff_cold) to 2.45 ns (ss_hot), and the full-scale output settled in 4.35 ns to 5.72 ns, so the 5 ns target failed at both ss corners. A fix with a pull-down to a separate low rail did not turn on with its body on the substrate. In an isolated p-well it switched, but more slowly than the planned driver (a fall of 3.86 ns at ss_cold). Those decks named a fixed kit path and have been removed.
