@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from penvane.cells import CASCODE_MIRROR, UNIT_ARRAY, UNIT_ROW
+from penvane.cells.sizes import REFERENCE_N, REFERENCE_P
 
 REPORTS = Path(__file__).resolve().parent.parent / "doc" / "sizing"
 
@@ -30,3 +31,13 @@ def test_cascode_is_the_one_the_cascode_report_chose():
     assert (mirror.cascode_width, mirror.cascode_length) == (float(width), float(length))
     assert (mirror.replicas, mirror.cascode_width, mirror.replica_length) == (
         int(count), float(replica_width), float(replica_length))
+
+
+def test_reference_inverter_is_the_one_the_gate_report_chose():
+    text = (REPORTS / "gates.md").read_text(encoding="utf-8")
+    section = text.split("\n## Reference inverter\n", 1)[1].split("\n## ", 1)[0]
+    wn = re.findall(r"\(W_N = ([\d.]+) µm\)", section)
+    wp = re.findall(r"\(W_P = ([\d.]+) µm\)", section)
+    assert len(wn) == 1 and len(wp) == 1, "the report must give exactly one reference inverter"
+    print(f"gates.md chose the reference inverter W_N = {wn[0]} um, W_P = {wp[0]} um")
+    assert (REFERENCE_N, REFERENCE_P) == (float(wn[0]), float(wp[0]))

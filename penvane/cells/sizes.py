@@ -9,3 +9,7 @@ CASCODE_WIDTH = 1.0
 CASCODE_LENGTH = 0.5
 REPLICAS = 5
 REPLICA_LENGTH = 0.9
+
+# Reference inverter of the decoder gates, from the gate procedure (doc/sizing/gates.md)
+REFERENCE_N = 0.42
+REFERENCE_P = 1.16

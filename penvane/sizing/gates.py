@@ -4,6 +4,7 @@ import sys
 import time
 from dataclasses import dataclass
 
+from penvane.code_table import expected, read_table
 from penvane.kit import Kit
 from penvane.primitives.geometry import CONTACT_REGION
 from penvane.sim import ngspice
@@ -61,16 +62,6 @@ DECODER = (
 INPUTS = ("a", "b", "c")
 OUTPUTS = ("t1", "t2", "t3", "t4", "t5", "t6", "t7")
 
-TABLE = {
-    "t1": lambda a, b, c: a or b or c,
-    "t2": lambda a, b, c: a or b,
-    "t3": lambda a, b, c: a or (b and c),
-    "t4": lambda a, b, c: a,
-    "t5": lambda a, b, c: a and (b or c),
-    "t6": lambda a, b, c: a and b,
-    "t7": lambda a, b, c: a and b and c,
-}
-
 
 def parallel(*ratios):
     """Equivalent W/L of devices in parallel."""
@@ -85,11 +76,6 @@ def series(*ratios):
 
 def code_bits(code):
     return bool(code & 4), bool(code & 2), bool(code & 1)
-
-
-def expected(code):
-    a, b, c = code_bits(code)
-    return {output: bool(rule(a, b, c)) for output, rule in TABLE.items()}
 
 
 def evaluate(gates, code):
@@ -110,10 +96,11 @@ def evaluate(gates, code):
 
 def table_errors(gates):
     """(code, output, got) for every output that differs from the code table."""
+    table = read_table()
     errors = []
     for code in range(8):
         values = evaluate(gates, code)
-        for output, want in expected(code).items():
+        for output, want in expected(code, table).items():
             if values.get(output) != want:
                 errors.append((code, output, values.get(output)))
     return errors
@@ -449,9 +436,10 @@ def logic(volts):
 
 
 def simulated_errors(levels):
+    table = read_table()
     errors = []
     for code in range(8):
-        for output, want in expected(code).items():
+        for output, want in expected(code, table).items():
             got = logic(levels[code][output])
             if got != want:
                 errors.append((code, output, levels[code][output]))
@@ -533,9 +521,10 @@ def write_report(report, devices, reference, rows, levels, errors, workers):
 
     report.add("## Loads and delays", "",
                "The load of each gate is C_self + C_fanout, with the wire neglected. Every decoder "
-               f"output drives {OUTPUT_LOAD} reference inverter as a stand-in for the latch input, "
-               "which is not drawn yet. The predicted delay is 0.7 R C_L with the worse of the "
-               "gate's pull-down and pull-up resistances.", "",
+               f"output drives {OUTPUT_LOAD} reference inverter, which stands for the input inverter "
+               "of the latch. The `decoder_tr` testbench loads every output with the whole extracted "
+               "latch instead. The predicted delay is 0.7 R C_L with the worse of the gate's pull-down "
+               "and pull-up resistances.", "",
                "The simulated delay is taken with the gate's real fanout gates as its load. Their "
                "other inputs are held high so that they switch, and their own outputs carry "
                "capacitors equal to their fanout loads. Each input of the gate is stepped down and "
@@ -571,10 +560,11 @@ def write_report(report, devices, reference, rows, levels, errors, workers):
                f"codes, each held for {HOLD * 1e9:g} ns with {SLEW * 1e12:g} ps input edges. Every "
                "output is sampled at 90 % of the hold time. A level above 90 % of VDD reads as 1, "
                "one below 10 % as 0, and anything between counts as an error.", "")
+    codes = read_table()
     rows_out = []
     for code in range(8):
         a, b, c = code_bits(code)
-        want = expected(code)
+        want = expected(code, codes)
         bits = "".join("1" if logic(levels[code][output]) else "0" for output in OUTPUTS[::-1])
         table_bits = "".join("1" if want[output] else "0" for output in OUTPUTS[::-1])
         wrong = any(error[0] == code for error in errors)

@@ -59,6 +59,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `switch_driver_1`, `switch_driver_32` | The latch of one source driving the two swing-reduced drivers of its switch pair, at 1 LSB and 32 LSB | `d`, `clk` (latch inputs, metal1), `gp`, `gn` (switch gates, metal1), `vdd`, `vss` |
 | `current_cell_32` | The 32 LSB source: `cascode_mirror` with 32 output units whose cascodes share one source node, driving `switch_pair_32` | As `current_cell` |
 | `latch` | The dynamic D latch, transparent while `clk` is high, with matched outputs | `d`, `clk`, `q`, `qb` (metal1), `vdd`, `vss` |
+| `decoder` | The 3-to-7 thermometer decoder of NAND gates and inverters, sized to the reference inverter | `a`, `b`, `c` (code, `a` the MSB), `t1` to `t7` (thermometer outputs), all metal1, `vdd`, `vss` |
+| `binary_buffer` | The five binary bits, each through an inverter and a NAND gate with its other input high | `d0` to `d4`, `q0` to `q4` (metal1), `vdd`, `vss` |
 | `unit_array` | The DAC's 19 × 19 array of `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) in the `hierarchical` sequence, with a p+ guard ring and a tap strip under every row | `u1` to `u7`, `b16`, `b8`, `b4`, `b2`, `b1`, `ref1` to `ref4` (drains, metal3), `g` (gates, metal2), `vss` (metal1) |
 
 `unit_row_f2` and `switch_pair` pass DRC, LVS and extraction in the sign-off run. No testbench measures them on their own. The switch pair is measured inside `current_cell`.
@@ -124,6 +126,14 @@ The latch passes `d` through a transmission gate to the storage node `s1` and an
 
 The transmission gates are 0.3 µm long so that both of their stripes can leave on metal2 side by side. A storage node rises more slowly through its transmission gate than it falls, so the output inverters switch low (strong n-channel, weak p-channel) to bring the two outputs closer together. The outputs still switch 180 ps apart on the extracted latch at tt (37 ps on the schematic), against the 50 ps at which the review found trouble, so the latch does not yet meet R18. The long metal1 tracks of the storage nodes in the present one-row layout add most of the difference.
 
+### Thermometer decoder and binary path
+
+The decoder realises Table 4.3 of *High-Speed Design of High-Resolution DACs* (section 4.4.1) with two gate levels from every input to every output. The gate list and every width come from the gate-sizing procedure (`doc/sizing/gates.md`), which sizes each gate to the reference inverter (0.42 and 1.16 / 0.15 µm) by the series and parallel W/L rules. A NAND gate stacks its n-channel devices with the first input nearest the output. The table itself is extracted from the thesis into `tests/fixtures/thermometer_code_table.tsv` by `tests/fixtures/extract_code_table.py`, and `penvane/code_table.py` reads it for the sizing procedure, the tests and the `decoder_tr` testbench.
+
+The binary path gives each of the five binary bits an inverter and a NAND2 of the decoder's size with its second input tied high. Each binary latch input is therefore driven through two gate levels by the same output gate as most thermometer outputs. The binary path is still faster than the decoder, by 0.28 ns to 0.59 ns on the extracted cells, because the decoder's inputs fan out to several gates. The latches retime both halves at the rising clock edge, so the difference only uses setup time.
+
+Both cells are drawn by the `gate_row` primitive, a row of n-channel devices followed by the p-channel devices in their well, with a metal1 track for every net in a channel above. Series devices of a stack are joined in metal1 between their facing terminals. The tracks span the whole row, so the extracted decoder is about four times slower than its schematic (0.74 ns against 0.17 ns at tt).
+
 ### Guard ring
 
 The `guard_ring` primitive draws a p+ tap ring in the substrate or an n+ tap ring in an n-well around an enclosed box, strapped with local interconnect and metal1, with tap strips across the box at a given pitch. It refuses a box whose middle lies more than 15 µm from a tap. The ring-continuity check (`python -m penvane.checks.ring build/gds`) reads each built GDS with KLayout, clips the tap to the ring's band and requires it, on its own, to form one closed loop around the enclosed box. The local interconnect of the ring is checked the same way as a separate rule. A gap in the tap under continuous metal therefore fails, and the check reports it as a ring gap.
@@ -154,6 +164,7 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `srd_dc` | `static_ua`, `level_margin_v` | Each weight has one driver held low and one held high, each on its own supply ammeter, and the low driver holds the off switch of a switch pair whose other gate is at the rail, with an ideal tail of 2.5 µA or 80 µA. A second pair sweeps its off gate to find the turn-off point, where the off switch carries 0.1 % of the pair's current. `static_ua` is the larger supply current of the four drivers and `level_margin_v` the smaller margin of the two weights. The rows over the range run at −40 °C and 85 °C with 1.425 V and 1.575 V at every corner |
 | `latch_tr` | `hold_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. The bench also prints the skew between `q` and `qb`, the delay from the rising clock edge to each output, and the droop of the storage nodes over a 5 ns low clock phase. `benches/make_latch_tr.py` writes the deck |
 | `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | Each switch driver, clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA, feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worse edge and weight. `gate_peak_v` is the highest switch gate voltage, `cascode_vds_min_v` the lowest voltage across the output cascode through the edges, and `edge_skew_ps` the difference of the 50 % crossing times of the two weights |
+| `decoder_tr` | `delay_ns`, `table_errors` | The code steps through 57 codes, 2 ns each, so that each of the 56 transitions between two codes happens once, with 50 ps input edges. Every decoder output and every binary-path output drives the data input of an extracted latch held transparent. `delay_ns` is the time from the first input's 50 % crossing to the last 50 % crossing of any output, the slowest transition. `table_errors` counts the outputs that do not read as the table's value (above 90 % or below 10 % of the supply) before the next edge. The five binary inputs follow `c`, and the bench also prints `binary_delay_ns` and `path_skew_ns`, the largest difference between a decoder delay and a binary-path delay. `benches/make_decoder_tr.py` writes the deck |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.

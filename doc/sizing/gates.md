@@ -1,6 +1,6 @@
 # Thermometer decoder gate sizing
 
-This page is written by `python -m penvane.sizing.gates` (part of `make sizing`), run on 2026-12-19 23:25 UTC with 2 workers in 27 s. Do not edit it by hand.
+This page is written by `python -m penvane.sizing.gates` (part of `make sizing`), run on 2026-12-20 01:48 UTC with 2 workers in 20 s. Do not edit it by hand.
 
 The DAC's 3-to-7 thermometer decoder is built from static CMOS NAND gates and inverters only, with `nfet_01v8` and `pfet_01v8` devices of L = 0.15 µm at VDD = 1.5 V. Every gate is sized to have the delay of one reference inverter driving the same load, by the method of *High-Speed Design of High-Resolution DACs*, section 4.4.3 (equations 4.19 to 4.24). All figures on this page are for tt at 27 °C.
 
@@ -49,7 +49,7 @@ Each output is reached through two gate levels. T5 = A(B+C) is taken as NAND(NAN
 
 ## Loads and delays
 
-The load of each gate is C_self + C_fanout, with the wire neglected. Every decoder output drives 1 reference inverter as a stand-in for the latch input, which is not drawn yet. The predicted delay is 0.7 R C_L with the worse of the gate's pull-down and pull-up resistances.
+The load of each gate is C_self + C_fanout, with the wire neglected. Every decoder output drives 1 reference inverter, which stands for the input inverter of the latch. The `decoder_tr` testbench loads every output with the whole extracted latch instead. The predicted delay is 0.7 R C_L with the worse of the gate's pull-down and pull-up resistances.
 
 The simulated delay is taken with the gate's real fanout gates as its load. Their other inputs are held high so that they switch, and their own outputs carry capacitors equal to their fanout loads. Each input of the gate is stepped down and back up in turn with 1 ps edges while the others are held high, and the table gives the worst of all these delays.
 
