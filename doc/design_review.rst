@@ -299,10 +299,17 @@ the work will build it.
      - Both latch outputs come from a transmission gate and an inverter of
        equal sizes, the complement through an input inverter that switches
        while the latch is closed.
-     - ``tests/test_latch.py`` checks the matched paths, and ``latch_tr``
-       prints the skew between ``q`` and ``qb`` at every corner on the
-       extracted latch. The ``driver_tr`` row ``driver_cascode_vds`` is not
-       built yet and comes with the switch driver.
+     - Not met yet. ``tests/test_latch.py`` checks the matched paths, and
+       ``latch_tr`` prints the skew between ``q`` and ``qb`` at every corner
+       on the extracted latch. The rising storage node still lags the
+       falling one, because the p-channel half of its transmission gate
+       turns on an inverter delay after the n-channel half. The extracted
+       latch switched its outputs 180 ps apart at tt in its first one-row
+       layout. With its p-channel devices in a row over a shared channel and
+       0.84 µm p-channel transmission gates, the skew is 62 ps at tt and
+       200 ps at ss_cold. ``tests/test_latch_tr.py`` lists the miss on the
+       schematic (72 ps at tt), and ``driver_tr`` row ``driver_cascode_vds``
+       stays open.
 
 Second review of the plan
 -------------------------

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from penvane.cells import CELLS
+from penvane.dac.assembly import DAC8
 from penvane.kit import Kit
 
 DONE = "penvane: layout written"
@@ -67,6 +68,10 @@ def main(argv=None):
         print(f"netlist {write_netlist(cell, options.out)}", flush=True)
         if not options.netlists_only:
             print(f"layout  {write_layout(cell, options.out)}", flush=True)
+
+    # Write the DAC netlist with every full build, as the DAC has no layout yet
+    if not options.cells:
+        print(f"netlist {write_netlist(DAC8, options.out)}", flush=True)
     return 0
 
 

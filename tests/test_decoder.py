@@ -208,7 +208,6 @@ def test_bad_parameters_refused(changes, message):
 class Row(LogicRow):
     name: str = "row_case"
     rows: tuple = ()
-    nets: tuple = ()
     joined: tuple = ()
     kit: str = DEFAULT_KIT
 
@@ -222,33 +221,44 @@ class Row(LogicRow):
     def devices(self):
         return self.rows
 
-    def tracks(self):
-        return self.nets
-
     def links(self):
         return self.joined
 
 
-# NAND2 of a and b, n-channel stack first
+# NAND2 of a and b, n-channel stack first, each pull-up over its stack device
 STACK = (("n0", NMOS, 0.84, 0.15, "y", "a", "s1", True), ("n1", NMOS, 0.84, 0.15, "s1", "b", "vss", True))
-PULL_UP = (("p0", PMOS, 1.16, 0.15, "y", "a", "vdd", False), ("p1", PMOS, 1.16, 0.15, "y", "b", "vdd", False))
+PULL_UP = (("p0", PMOS, 1.16, 0.15, "y", "a", "vdd", True), ("p1", PMOS, 1.16, 0.15, "y", "b", "vdd", True))
 SPACER = (("n2", NMOS, 0.42, 0.15, "y", "a", "vss", True),)
+
+# Two positions whose gates cross, so each net must run both above and below the other
+CROSSED = (("n0", NMOS, 0.42, 0.15, "y", "a", "vss", True), ("n1", NMOS, 0.42, 0.15, "y", "b", "vss", True),
+           ("p0", PMOS, 1.16, 0.15, "y", "b", "vdd", True), ("p1", PMOS, 1.16, 0.15, "y", "a", "vdd", True))
 
 
 def test_row_draws_a_nand():
-    row = Row(rows=STACK + PULL_UP, nets=("a", "b", "y"), joined=("s1",))
+    row = Row(rows=STACK + PULL_UP, joined=("s1",))
     print(f"row: {len(row.drawing.devices)} devices, {len(row.drawing.shapes())} shapes")
     assert instances(row.spice())["n0"][:3] == ("y", "a", "s1")
+
+    # Check each input is one straight column from its n-channel gate to its p-channel gate
+    columns = [shape for shape in row.drawing.shapes() if shape.layer == "m2" and shape.net in ("a", "b")]
+    assert len(columns) == 2, columns
+    n_top = max(device.y + device.extent[1] for device in row.drawing.devices if device.model == NMOS)
+    p_bottom = min(device.y for device in row.drawing.devices if device.model == PMOS)
+    assert all(column.bottom < n_top and column.top > p_bottom for column in columns)
 
 
 @pytest.mark.parametrize("changes, message", [
     ({"rows": PULL_UP + STACK}, "n-channel devices must come before"),
-    ({"nets": ("a", "b")}, "nets y have no track"),
-    ({"nets": ("a", "b", "y", "a")}, "a net has two tracks"),
+    ({"rows": STACK}, "needs n-channel and p-channel devices"),
     ({"rows": STACK[:1] + SPACER + STACK[1:] + PULL_UP}, "s1 is in more than one piece"),
-], ids=["order", "no_track", "two_tracks", "apart"])
+    ({"rows": STACK[:1] + (("n1", NMOS, 0.84, 0.15, "s1", "vss", "vss", True),) + PULL_UP},
+     "a gate tied to vss is not drawn"),
+    ({"rows": CROSSED, "joined": ()}, "cannot order the tracks of a, b"),
+    ({"joined": ("s1", "vdd")}, "a rail cannot be a link"),
+], ids=["order", "one_row", "apart", "gate_at_vss", "crossed", "rail_link"])
 def test_row_refusals(changes, message):
-    settings = {"rows": STACK + PULL_UP, "nets": ("a", "b", "y"), "joined": ("s1",), **changes}
+    settings = {"rows": STACK + PULL_UP, "joined": ("s1",), **changes}
     with pytest.raises(ParameterError, match=message) as caught:
         Row(**settings)
     print(f"row {sorted(changes)}: {caught.value}")
@@ -263,28 +273,19 @@ def test_labels_are_the_ports(cell):
         port: index for index, port in enumerate(cell.ports, 1)}
 
 
-def test_binary_buffer_vdd_track_reaches_the_rail():
+def test_binary_buffer_ties_its_gates_to_the_rail():
     drawing = BINARY_BUFFER.drawing
     shapes = drawing.shapes()
-    last = max((device for device in drawing.devices if device.model == PMOS), key=lambda device: device.x)
-    row_top = max(device.y + device.extent[1] for device in drawing.devices)
     supply = next(label.shape for label in drawing.labels if label.text == "vdd")
 
-    # Find the riser, the track and the vias of vdd
-    # The last NAND has its gate tied to vdd, so its gate column also stands right of the device.
-    # Only the riser reaches down to the rail.
-    risers = [shape for shape in shapes if shape.layer == "m2" and shape.net == "vdd"
-              and shape.left > last.x + last.extent[0] and shape.bottom <= supply.top]
-    tracks = [shape for shape in shapes if shape.layer == "m1" and shape.net == "vdd" and shape.bottom > row_top]
-    assert len(risers) == 1 and len(tracks) == 1, (risers, tracks)
-    riser, track = risers[0], tracks[0]
-    centre = riser.centre[0]
-    print(f"binary_buffer: vdd rises at x = {centre:g} um from {riser.bottom:g} to {riser.top:g} um")
+    # Find the gate columns tied high, one for each bit
+    columns = [shape for shape in shapes if shape.layer == "m2" and shape.net == "vdd"]
+    print(f"binary_buffer: {len(columns)} vdd columns at x = {[column.centre[0] for column in columns]}")
+    assert len(columns) == 5
 
-    # Check the riser lands on the rail and on the track through a via at each end
-    vias = [shape for shape in shapes if shape.layer == "via1" and shape.net == "vdd"
-            and shape.centre[0] == pytest.approx(centre)]
-    for end in (supply, track):
-        assert end.left <= riser.left and riser.right <= end.right
-        assert riser.bottom <= end.top and end.bottom <= riser.top
-        assert any(end.bottom <= via.centre[1] <= end.top for via in vias), end
+    # Check each one crosses the supply rail with a via there
+    vias = [shape for shape in shapes if shape.layer == "via1" and shape.net == "vdd"]
+    for column in columns:
+        assert column.bottom < supply.bottom and column.top > supply.top
+        assert any(via.centre[0] == pytest.approx(column.centre[0]) and supply.bottom <= via.centre[1] <= supply.top
+                   for via in vias), column

@@ -396,7 +396,8 @@ def test_real_latch_at_tt(real_latch, monkeypatch, capsys):
 
 
 @pytest.mark.xfail(strict=True, reason="at tt the rising storage node lags the falling one through its "
-                                       "transmission gate, so q and qb still switch about 37 ps apart")
+                                       "transmission gate, so q and qb still switch about 72 ps apart on "
+                                       "the schematic (62 ps on the extracted latch)")
 def test_real_latch_outputs_switch_together(real_latch, monkeypatch, capsys):
     status, output = run_post(real_latch, monkeypatch, capsys)
     assert status == 0

@@ -19,3 +19,9 @@ BINARY_BUFFER = GateRow(name="binary_buffer", gates=BINARY_GATES,
                         inputs=tuple(f"d{bit}" for bit in range(BITS)),
                         outputs=tuple(f"q{bit}" for bit in range(BITS)),
                         reference_n=REFERENCE_N, reference_p=REFERENCE_P)
+
+# Two reference inverters carry the clock for the static benches, where it is held high. They must be
+# sized up to drive the twelve latch clock inputs before the clocked benches run.
+CLOCK_BUFFER = GateRow(name="clock_buffer",
+                       gates=(Gate("first", "inv", ("clk",), "clkb"), Gate("second", "inv", ("clkb",), "clko")),
+                       inputs=("clk",), outputs=("clko",), reference_n=REFERENCE_N, reference_p=REFERENCE_P)

@@ -133,10 +133,11 @@ class SwitchDriver(DrawnPrimitive):
         p_supply, n_supply = positive["vdd"], negative["vdd"]
         l_supply = latch["vdd"]
         supply_level = (l_supply.bottom + l_supply.top) / 2
-        supply_column = round(latch_right + REACH * 2 + JOG * 2, 3)
+        supply_column = round(max(latch_right, offset + right) + REACH * 2 + JOG * 2, 3)
         driver_supply = (p_supply.bottom + p_supply.top) / 2
         drawing.group("Join vdd", [
-            box("m1", p_supply.left, p_supply.bottom, n_supply.right, p_supply.top, "vdd"),
+            box("m1", p_supply.left, p_supply.bottom, max(n_supply.right, supply_column - JOG + VIA / 2),
+                p_supply.top, "vdd"),
             box("m1", l_supply.right - VIA, l_supply.bottom, supply_column - JOG + VIA / 2, l_supply.top, "vdd"),
             *stack(supply_column - JOG, supply_level, "vdd", JOG),
             *stack(supply_column - JOG, driver_supply, "vdd", JOG),

@@ -78,14 +78,8 @@ class GateRow(LogicRow):
 
             # Put the pull-up devices in parallel
             for index, net in enumerate(gate.inputs):
-                pmos.append((f"{gate.name}_p{index}", PMOS, wp, LENGTH, gate.output, net, "vdd", False))
+                pmos.append((f"{gate.name}_p{index}", PMOS, wp, LENGTH, gate.output, net, "vdd", True))
         return nmos + pmos
-
-    def tracks(self):
-        nets = list(self.inputs)
-        if any("vdd" in gate.inputs for gate in self.gates):
-            nets.append("vdd")
-        return tuple(nets + [gate.output for gate in self.gates])
 
     def links(self):
         return tuple(f"{gate.name}_s{index}" for gate in self.gates for index in range(1, len(gate.inputs)))

@@ -5,9 +5,6 @@ from penvane.kit import DEFAULT_KIT
 from penvane.primitives.base import ParameterError, check_grid
 from penvane.primitives.logic_row import LENGTH, NMOS, PMOS, LogicRow
 
-# Nets of the channel from the bottom up
-TRACKS = ("d", "db", "clk", "clkb", "s1", "s2", "qb", "q")
-
 
 @dataclass(frozen=True)
 class Latch(LogicRow):
@@ -20,6 +17,8 @@ class Latch(LogicRow):
     name: str
     inverter_n: float = 0.42
     inverter_p: float = 1.16
+    clock_n: float = 0.42
+    clock_p: float = 1.16
     gate_n: float = 0.42
     gate_p: float = 0.42
     gate_length: float = 0.3
@@ -28,7 +27,8 @@ class Latch(LogicRow):
     kit: str = DEFAULT_KIT
 
     def validate(self, kit):
-        check_grid(inverter_n=self.inverter_n, inverter_p=self.inverter_p, gate_n=self.gate_n, gate_p=self.gate_p,
+        check_grid(inverter_n=self.inverter_n, inverter_p=self.inverter_p, clock_n=self.clock_n, clock_p=self.clock_p,
+                   gate_n=self.gate_n, gate_p=self.gate_p,
                    gate_length=self.gate_length, output_n=self.output_n, output_p=self.output_p)
         for model, width, length in self.sizes():
             kit.check_size(model, width, length)
@@ -37,7 +37,8 @@ class Latch(LogicRow):
                                  "so that both of their stripes can leave on metal2")
 
     def sizes(self):
-        return [(NMOS, self.inverter_n, LENGTH), (PMOS, self.inverter_p, LENGTH), (NMOS, self.gate_n, self.gate_length),
+        return [(NMOS, self.inverter_n, LENGTH), (PMOS, self.inverter_p, LENGTH), (NMOS, self.clock_n, LENGTH),
+                (PMOS, self.clock_p, LENGTH), (NMOS, self.gate_n, self.gate_length),
                 (PMOS, self.gate_p, self.gate_length), (NMOS, self.output_n, LENGTH), (PMOS, self.output_p, LENGTH)]
 
     @property
@@ -45,7 +46,8 @@ class Latch(LogicRow):
         return ("d", "clk", "q", "qb", "vdd", "vss")
 
     def title(self):
-        return (f"{self.name}: dynamic D latch, inverters {self.inverter_n:g}/{self.inverter_p:g}, transmission "
+        return (f"{self.name}: dynamic D latch, inverters {self.inverter_n:g}/{self.inverter_p:g}, clock inverter "
+                f"{self.clock_n:g}/{self.clock_p:g}, transmission "
                 f"gates {self.gate_n:g}/{self.gate_p:g} L={self.gate_length:g}, outputs "
                 f"{self.output_n:g}/{self.output_p:g}")
 
@@ -53,13 +55,13 @@ class Latch(LogicRow):
         """Name, model, width, length, drain, gate, source and flip, n-channel devices first."""
         rail = {NMOS: "vss", PMOS: "vdd"}
         rows = []
-        for model, inverter, gate, output in ((NMOS, self.inverter_n, self.gate_n, self.output_n),
-                                              (PMOS, self.inverter_p, self.gate_p, self.output_p)):
+        for model, inverter, clock_width, gate, output in ((NMOS, self.inverter_n, self.clock_n, self.gate_n, self.output_n),
+                                                     (PMOS, self.inverter_p, self.clock_p, self.gate_p, self.output_p)):
             kind = "n" if model == NMOS else "p"
             clock, clock_bar = ("clk", "clkb") if kind == "n" else ("clkb", "clk")
             rows += [
                 (f"id{kind}", model, inverter, LENGTH, "db", "d", rail[model], True),
-                (f"ic{kind}", model, inverter, LENGTH, "clkb", "clk", rail[model], True),
+                (f"ic{kind}", model, clock_width, LENGTH, "clkb", "clk", rail[model], True),
                 (f"t1{kind}", model, gate, self.gate_length, "s1", clock, "d", False),
                 (f"t2{kind}", model, gate, self.gate_length, "s2", clock, "db", False),
                 (f"o1{kind}", model, output, LENGTH, "qb", "s1", rail[model], True),
@@ -67,5 +69,5 @@ class Latch(LogicRow):
             ]
         return rows
 
-    def tracks(self):
-        return TRACKS
+    def edges(self):
+        return {"qb": "left", "q": "right"}

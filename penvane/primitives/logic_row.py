@@ -1,15 +1,15 @@
-# Row of logic devices with a track channel
+# Logic devices in two rows around a track channel
 from penvane.primitives.base import ParameterError
 from penvane.primitives.drawn import DrawnPrimitive
-from penvane.primitives.geometry import VIA, Device, Drawing, box, substrate_tap, via1, well_tap
+from penvane.primitives.geometry import (CONTACT_REGION, METAL_SPACE, PMOS_DIFF_INSET, VIA, Device, Drawing, box,
+                                         substrate_tap, via1, well_tap)
 
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
 LENGTH = 0.15
 
-# Placement of the row and the channel above it (um)
-DEVICE_GAP = 1.0
-WELL_GAP = 2.0
+# Placement of the rows and the channel between them (um)
+DEVICE_GAP = 0.6
 GATE_JOG = 0.35
 RAIL_GAP = 0.5
 RAIL_HEIGHT = 0.5
@@ -19,37 +19,63 @@ CHANNEL_GAP = 0.6
 TRACK_PITCH = 0.6
 TRACK_HEIGHT = 0.3
 
-RISER_GAP = 0.8
-
 RAILS = {NMOS: "vss", PMOS: "vdd"}
 
 
 def gate_column(device):
-    """Centre of the metal2 column that takes a device's gate up, right of the device."""
-    return round(device.origin[0] + 2 * 0.29 + device.length + GATE_JOG, 3)
+    """Centre of the metal2 column that takes a device's gate to the channel, right of the device."""
+    return round(device.origin[0] + 2 * CONTACT_REGION + device.length + GATE_JOG, 3)
+
+
+def assign_levels(spans, below):
+    """Channel level of each net, packing nets whose spans do not meet onto one level.
+
+    spans maps a net to the left and right edge of its track, and below maps a net to the nets
+    whose tracks must lie under its own, because their columns come up where its column comes down.
+    """
+    levels = {}
+    level = 0
+    while len(levels) < len(spans):
+        right = None
+        placed = False
+        for net in sorted((net for net in spans if net not in levels), key=lambda net: (spans[net][0], net)):
+            if any(other not in levels or levels[other] == level for other in below.get(net, ())):
+                continue
+            if right is not None and spans[net][0] < right + METAL_SPACE:
+                continue
+            levels[net] = level
+            right = spans[net][1]
+            placed = True
+        if not placed:
+            stuck = sorted(net for net in spans if net not in levels)
+            raise ParameterError(f"the channel cannot order the tracks of {', '.join(stuck)}")
+        level += 1
+    return levels
 
 
 class LogicRow(DrawnPrimitive):
-    """Thin-oxide logic drawn as one row, n-channel devices first, with a metal1 track for each net.
+    """Thin-oxide logic with the n-channel devices in a row under a track channel and the
+    p-channel devices in a row over it, each p-channel device above the n-channel device of
+    the same position in the list.
 
-    Every drain, source and gate that is not on a rail rises on metal2 to the track of its net in
-    the channel above the row, so any netlist of these devices can be drawn without routing.
+    Every drain, source and gate that is not on a rail reaches the channel on metal2, and a net
+    whose terminals line up in both rows joins them with one straight column.
     """
 
     def devices(self):
         """Name, model, width, length, drain, gate, source and flip, n-channel devices first."""
         raise NotImplementedError
 
-    def tracks(self):
-        """Nets of the channel from the bottom up."""
-        raise NotImplementedError
-
     def links(self):
         """Nets joined in metal1 between the facing terminals of neighbouring devices."""
         return ()
 
+    def edges(self):
+        """Nets whose tracks run out to the left or right edge of the rows, for routes that leave there."""
+        return {}
+
     def check_row(self):
-        """Refuse a device list that the row cannot draw."""
+        """Refuse a device list that the rows cannot draw."""
         rows = self.devices()
         models = [row[1] for row in rows]
         unknown = sorted(set(models) - set(RAILS))
@@ -57,59 +83,123 @@ class LogicRow(DrawnPrimitive):
             raise ParameterError(f"the row draws {NMOS} and {PMOS} only, not {', '.join(unknown)}")
         if PMOS in models and NMOS in models[models.index(PMOS):]:
             raise ParameterError("the n-channel devices must come before the p-channel devices")
-        if len(set(self.tracks())) != len(self.tracks()):
-            raise ParameterError("a net has two tracks")
-        signals = {net for row in rows for net in row[4:7]} - set(RAILS.values())
-        if set(self.links()) & set(self.tracks()):
-            raise ParameterError("a linked net has a track")
-        missing = sorted(signals - set(self.tracks()) - set(self.links()))
-        if missing:
-            raise ParameterError(f"nets {', '.join(missing)} have no track")
+        if NMOS not in models or PMOS not in models:
+            raise ParameterError("the row needs n-channel and p-channel devices")
+        if "vss" in [row[5] for row in rows]:
+            raise ParameterError("a gate tied to vss is not drawn")
+        if set(self.links()) & {"vdd", "vss"}:
+            raise ParameterError("a rail cannot be a link")
 
     def draw(self):
         self.check_row()
         drawing = Drawing()
+        rows = self.devices()
+        nmos_rows = [row for row in rows if row[1] == NMOS]
+        pmos_rows = [row for row in rows if row[1] == PMOS]
 
-        # Place the n-channel devices, then the p-channel devices in their well
-        placed = []
+        # Place each position's pair with their diffusions lined up
+        nmos, pmos = [], []
         left = 0.0
-        for name, model, width, length, drain, gate, source, flip in self.devices():
-            if model == PMOS and (not placed or placed[-1].model == NMOS):
-                left += WELL_GAP - DEVICE_GAP
-            device = drawing.place(Device(name, model, width, length, round(left, 3), 0.0, drain, gate, source,
-                                          RAILS[model], flip))
-            placed.append(device)
-            left += device.extent[0] + DEVICE_GAP
-        nmos = [device for device in placed if device.model == NMOS]
-        pmos = [device for device in placed if device.model == PMOS]
-        if not nmos or not pmos:
-            raise ParameterError("the row needs n-channel and p-channel devices")
+        for index in range(max(len(nmos_rows), len(pmos_rows))):
+            pair = []
+            for kind, kept in ((nmos_rows, nmos), (pmos_rows, pmos)):
+                if index < len(kind):
+                    name, model, width, length, drain, gate, source, flip = kind[index]
+                    inset = PMOS_DIFF_INSET if model == PMOS else 0.0
+                    device = Device(name, model, width, length, round(left - inset, 3), 0.0, drain, gate, source,
+                                    RAILS[model], flip)
+                    kept.append(device)
+                    pair.append(device)
+            reach = max(max(device.x + device.extent[0], gate_column(device) + VIA / 2) for device in pair)
+            left = round(reach + DEVICE_GAP, 3)
 
-        # Draw the rails under each half, over their taps
-        rail_top = -RAIL_GAP
-        rail_bottom = rail_top - RAIL_HEIGHT
-        middle = (rail_top + rail_bottom) / 2
-        n_left, n_right = nmos[0].x, nmos[-1].x + nmos[-1].extent[0]
-        p_left, p_right = pmos[0].x, pmos[-1].x + pmos[-1].extent[0]
+        # Stack the rows: ground rail, n-channel row, channel, supply rail, p-channel row
+        n_rail_top = -RAIL_GAP
+        n_rail_bottom = n_rail_top - RAIL_HEIGHT
+        n_top = max(device.y + device.extent[1] for device in nmos)
+        rows_left = min(device.x for device in nmos + pmos)
+        rows_right = max(max(device.x + device.extent[0], gate_column(device) + VIA / 2) for device in nmos + pmos)
 
-        # Reach past the outer gate columns where a rail has a track of its own
-        risers = {"vss": round(n_left - RISER_GAP, 3), "vdd": round(gate_column(pmos[-1]) + RISER_GAP, 3)}
-        ground = box("m1", min(n_left, risers["vss"] - VIA / 2) if "vss" in self.tracks() else n_left,
-                     rail_bottom, n_right, rail_top, "vss")
-        supply = box("m1", p_left, rail_bottom,
-                     max(p_right, risers["vdd"] + VIA / 2) if "vdd" in self.tracks() else p_right,
-                     rail_top, "vdd")
-        drawing.group("Draw the substrate tap", substrate_tap(n_left + TAP_INSET, n_right - TAP_INSET, middle, "vss"))
-        drawing.group("Draw the n-well tap", well_tap(p_left + TAP_INSET, p_right - TAP_INSET, middle, "vdd"))
+        # Collect the columns that reach the channel, per x and side
+        links = set(self.links())
+        columns = []
+        for device in nmos + pmos:
+            side = "up" if device.model == NMOS else "down"
+            for terminal in ("drain", "source"):
+                stripe = device.terminal(terminal)
+                if stripe.net == RAILS[device.model] or stripe.net in links:
+                    continue
+                centre = round((stripe.left + stripe.right) / 2, 3)
+                columns.append((centre, side, stripe.net, device, "stripe"))
+            columns.append((gate_column(device), side, device.gate, device, "gate"))
+
+        # Join the columns that line up on one net, and find each net's groups
+        by_x = {}
+        for column in columns:
+            by_x.setdefault(column[0], []).append(column)
+        groups = {}
+        below = {}
+        for x, stack in sorted(by_x.items()):
+            sides = {column[1] for column in stack}
+            if len(stack) != len(sides):
+                raise ParameterError(f"two columns of one row meet at x = {x}")
+            nets = {column[2] for column in stack}
+            if len(nets) == 1:
+                groups.setdefault(stack[0][2], []).append(x)
+            else:
+                down = next(column[2] for column in stack if column[1] == "down")
+                up = next(column[2] for column in stack if column[1] == "up")
+                for net in (down, up):
+                    groups.setdefault(net, []).append(x)
+                below.setdefault(down, set()).add(up)
+
+        # Give a track to every net of more than one group, every port and every net split across a column
+        signal_ports = [port for port in self.ports if port not in ("vdd", "vss")]
+        tracked = {net for net, places in groups.items() if net not in ("vdd", "vss") and
+                   (len(places) > 1 or net in signal_ports or net in below)}
+        tracked |= {net for nets in below.values() for net in nets}
+        missing = sorted(set(signal_ports) - set(groups))
+        if missing:
+            raise ParameterError(f"ports {', '.join(missing)} reach no device")
+        if {"vdd", "vss"} & tracked:
+            raise ParameterError("a rail would need a track")
+        spans = {net: (min(groups[net]) - VIA / 2, max(groups[net]) + VIA / 2) for net in tracked}
+        for net, side in self.edges().items():
+            if net not in spans:
+                raise ParameterError(f"edge net {net} has no track")
+            left, right = spans[net]
+            spans[net] = (rows_left, right) if side == "left" else (left, rows_right)
+        levels = assign_levels(spans, {net: below.get(net, set()) & tracked for net in tracked})
+        count = max(levels.values()) + 1 if levels else 0
+
+        base = round(n_top + CHANNEL_GAP, 3)
+        height = {net: round(base + level * TRACK_PITCH, 3) for net, level in levels.items()}
+        channel_top = base + max(count - 1, 0) * TRACK_PITCH + TRACK_HEIGHT
+        p_rail_bottom = round(channel_top + CHANNEL_GAP, 3)
+        p_rail_top = round(p_rail_bottom + RAIL_HEIGHT, 3)
+        p_base = round(p_rail_top + RAIL_GAP, 3)
+        pmos = [device.moved(0.0, p_base) for device in pmos]
+        for device in nmos + pmos:
+            drawing.place(device)
+
+        # Draw the rails over their taps and the well
+        n_middle = (n_rail_top + n_rail_bottom) / 2
+        p_middle = (p_rail_top + p_rail_bottom) / 2
+        ground = box("m1", rows_left, n_rail_bottom, rows_right, n_rail_top, "vss")
+        supply = box("m1", rows_left, p_rail_bottom, rows_right, p_rail_top, "vdd")
+        drawing.group("Draw the substrate tap", substrate_tap(rows_left + TAP_INSET, rows_right - TAP_INSET,
+                                                              n_middle, "vss"))
+        drawing.group("Draw the n-well tap", well_tap(rows_left + TAP_INSET, rows_right - TAP_INSET, p_middle, "vdd"))
         drawing.group("Draw the rails", [ground, supply])
-        top = max(device.y + device.extent[1] for device in placed)
-        drawing.wells.append(box("nwell", p_left - WELL_MARGIN, rail_bottom - WELL_MARGIN, p_right + WELL_MARGIN,
-                                 top + WELL_MARGIN))
+        p_top = max(device.y + device.extent[1] for device in pmos)
+        drawing.wells.append(box("nwell", rows_left - WELL_MARGIN, p_rail_bottom - WELL_MARGIN,
+                                 rows_right + WELL_MARGIN, p_top + WELL_MARGIN))
 
-        # Take the rail terminals down
+        # Take the rail terminals down to their rails
         shapes = []
-        for device in placed:
+        for device in nmos + pmos:
             rail = RAILS[device.model]
+            rail_bottom = n_rail_bottom if device.model == NMOS else p_rail_bottom
             for terminal in ("drain", "source"):
                 stripe = device.terminal(terminal)
                 if stripe.net == rail:
@@ -118,67 +208,56 @@ class LogicRow(DrawnPrimitive):
 
         # Link the facing terminals of series devices
         shapes = []
-        for first, second in zip(placed, placed[1:]):
-            right, left = first.stripe("right"), second.stripe("left")
-            if right.net == left.net and right.net in self.links():
-                shapes.append(box("m1", right.left, max(right.bottom, left.bottom), left.right,
-                                  min(right.top, left.top), right.net))
+        for row in (nmos, pmos):
+            for first, second in zip(row, row[1:]):
+                right, left_stripe = first.stripe("right"), second.stripe("left")
+                if right.net == left_stripe.net and right.net in links:
+                    shapes.append(box("m1", right.left, max(right.bottom, left_stripe.bottom), left_stripe.right,
+                                      min(right.top, left_stripe.top), right.net))
         if shapes:
             drawing.group("Link the series devices", shapes)
 
-        # Bring every other terminal up to its track on metal2
-        tracks = self.tracks()
-        base = round(top + CHANNEL_GAP, 3)
-        level = {net: round(base + index * TRACK_PITCH, 3) for index, net in enumerate(tracks)}
-        columns = {net: [] for net in tracks}
+        # Run each column from its terminal to its track, or straight across where both rows share it
         shapes = []
-        for device in placed:
-            for terminal in ("drain", "source"):
-                stripe = device.terminal(terminal)
-                if stripe.net not in level or stripe.net == RAILS[device.model]:
-                    continue
-                centre = (stripe.left + stripe.right) / 2
-                landing = level[stripe.net] + TRACK_HEIGHT / 2
-                shapes += [via1(centre, stripe.bottom + VIA / 2, stripe.net),
-                           box("m2", centre - VIA / 2, stripe.bottom, centre + VIA / 2, landing + VIA / 2,
-                               stripe.net),
-                           via1(centre, landing, stripe.net)]
-                columns[stripe.net].append(centre)
-
-            # Jog the gate out to the right of the device before it rises
-            bar = device.gate_bar
-            column = gate_column(device)
-            landing = level[device.gate] + TRACK_HEIGHT / 2
-            shapes += [box("m1", bar.left, bar.bottom, column + VIA / 2, bar.bottom + VIA, device.gate),
-                       via1(column, bar.bottom + VIA / 2, device.gate),
-                       box("m2", column - VIA / 2, bar.bottom, column + VIA / 2, landing + VIA / 2, device.gate),
-                       via1(column, landing, device.gate)]
-            columns[device.gate].append(column)
-
-        # Raise a rail that has a track beyond the end of its half
-        for rail, rail_box in (("vss", ground), ("vdd", supply)):
-            if rail in level:
-                column = risers[rail]
-                landing = level[rail] + TRACK_HEIGHT / 2
-                shapes += [via1(column, (rail_box.bottom + rail_box.top) / 2, rail),
-                           box("m2", column - VIA / 2, rail_box.bottom, column + VIA / 2, landing + VIA / 2, rail),
-                           via1(column, landing, rail)]
-                columns[rail].append(column)
-        drawing.group("Bring the terminals up", shapes)
+        ends = {}
+        placed = {device.name: device for device in nmos + pmos}
+        for x, stack in sorted(by_x.items()):
+            for _, side, net, device, kind in stack:
+                device = placed[device.name]
+                if kind == "gate":
+                    bar = device.gate_bar
+                    shapes += [box("m1", bar.left, bar.bottom, x + VIA / 2, bar.bottom + VIA, net),
+                               via1(x, bar.bottom + VIA / 2, net)]
+                    start = bar.bottom + VIA / 2
+                else:
+                    stripe = next(device.terminal(which) for which in ("drain", "source")
+                                  if device.terminal(which).net == net and
+                                  round((device.terminal(which).left + device.terminal(which).right) / 2, 3) == x)
+                    start = stripe.bottom + VIA / 2
+                    shapes.append(via1(x, start, net))
+                ends.setdefault((x, net), []).append(start)
+        for (x, net), starts in ends.items():
+            landing = height[net] + TRACK_HEIGHT / 2 if net in height else None
+            points = list(starts) + ([landing] if landing is not None else [])
+            if net == "vdd":
+                points.append(p_middle)
+                shapes.append(via1(x, p_middle, net))
+            if len(points) < 2:
+                raise ParameterError(f"the column of {net} at x = {x} reaches nothing")
+            shapes.append(box("m2", x - VIA / 2, min(points) - VIA / 2, x + VIA / 2, max(points) + VIA / 2, net))
+            if landing is not None:
+                shapes.append(via1(x, landing, net))
+        drawing.group("Bring the terminals to the channel", shapes)
 
         # Run the tracks
         runs = {}
-        for net in tracks:
-            if not columns[net]:
-                raise ParameterError(f"net {net} has no terminal")
-            runs[net] = box("m1", min(columns[net]) - VIA / 2, level[net], max(columns[net]) + VIA / 2,
-                            level[net] + TRACK_HEIGHT, net)
+        for net in sorted(height, key=lambda net: (height[net], net)):
+            runs[net] = box("m1", spans[net][0], height[net], spans[net][1], height[net] + TRACK_HEIGHT, net)
         drawing.group("Run the tracks", runs.values())
 
         index = {port: position + 1 for position, port in enumerate(self.ports)}
-        for port in self.ports:
-            if port not in ("vdd", "vss"):
-                drawing.label(port, "metal1", runs[port], index[port])
+        for port in signal_ports:
+            drawing.label(port, "metal1", runs[port], index[port])
         drawing.label("vdd", "metal1", supply, index["vdd"], "power")
         drawing.label("vss", "metal1", ground, index["vss"], "ground")
         return drawing

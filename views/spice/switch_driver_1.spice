@@ -22,8 +22,8 @@ xl_o1n qb s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xl_o2n q s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xl_idp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
 xl_icp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
-xl_t1p s1 clkb d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-xl_t2p s2 clkb db vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+xl_t1p s1 clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_t2p s2 clkb db vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 xl_o1p qb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xl_o2p q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends switch_driver_1

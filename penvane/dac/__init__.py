@@ -1,0 +1,2 @@
+# DAC assembly
+from penvane.dac.assembly import DAC8, Dac

@@ -120,11 +120,12 @@ The latch passes `d` through a transmission gate to the storage node `s1` and an
 
 | Device | Type | W/L (µm) |
 |---|---|---|
-| Input and clock inverters | `nfet_01v8` and `pfet_01v8` | 0.42 and 1.16 / 0.15 (the reference inverter of `doc/sizing/gates.md`) |
-| Transmission gates | `nfet_01v8` and `pfet_01v8` | 0.42 / 0.3 each |
+| Input inverter | `nfet_01v8` and `pfet_01v8` | 0.42 and 1.16 / 0.15 (the reference inverter of `doc/sizing/gates.md`) |
+| Clock inverter | `nfet_01v8` and `pfet_01v8` | 0.42 and 1.16 / 0.15 |
+| Transmission gates | `nfet_01v8` and `pfet_01v8` | 0.42 and 0.84 / 0.3 |
 | Output inverters | `nfet_01v8` and `pfet_01v8` | 2.0 and 0.84 / 0.15 |
 
-The transmission gates are 0.3 µm long so that both of their stripes can leave on metal2 side by side. A storage node rises more slowly through its transmission gate than it falls, so the output inverters switch low (strong n-channel, weak p-channel) to bring the two outputs closer together. The outputs still switch 180 ps apart on the extracted latch at tt (37 ps on the schematic), against the 50 ps at which the review found trouble, so the latch does not yet meet R18. The long metal1 tracks of the storage nodes in the present one-row layout add most of the difference.
+The transmission gates are 0.3 µm long so that both of their stripes can leave on metal2 side by side. A storage node rises more slowly through its transmission gate than it falls, because the p-channel half turns on an inverter delay after the n-channel half. The p-channel halves are therefore twice as wide, and the output inverters switch low (strong n-channel, weak p-channel) to bring the two outputs closer together. The outputs still switch 62 ps apart on the extracted latch at tt and 200 ps apart at ss_cold (72 ps on the schematic at tt), against the 50 ps at which the review found trouble, so the latch does not yet meet R18. A stronger clock inverter and a weak cross-coupled pair between the outputs were tried on the extracted latch and gave 69 ps and 99 ps at tt.
 
 ### Thermometer decoder and binary path
 
@@ -132,7 +133,11 @@ The decoder realises Table 4.3 of *High-Speed Design of High-Resolution DACs* (s
 
 The binary path gives each of the five binary bits an inverter and a NAND2 of the decoder's size with its second input tied high. Each binary latch input is therefore driven through two gate levels by the same output gate as most thermometer outputs. The binary path is still faster than the decoder, by 0.28 ns to 0.59 ns on the extracted cells, because the decoder's inputs fan out to several gates. The latches retime both halves at the rising clock edge, so the difference only uses setup time.
 
-Both cells are drawn by the `gate_row` primitive, a row of n-channel devices followed by the p-channel devices in their well, with a metal1 track for every net in a channel above. Series devices of a stack are joined in metal1 between their facing terminals. The tracks span the whole row, so the extracted decoder is about four times slower than its schematic (0.74 ns against 0.17 ns at tt).
+Both cells are drawn by the `gate_row` primitive. See the logic layout section below.
+
+### Logic layout
+
+The latch, the decoder, the binary path and the clock buffer are drawn by one layout scheme (`penvane/primitives/logic_row.py`). The n-channel devices stand in a row over the ground rail, the p-channel devices in a row over the supply rail and its n-well tap, and a channel of metal1 tracks lies between the two rows. The p-channel device of each position sits over the n-channel device of the same position, with their diffusions lined up. A drain or gate that both devices share, such as an inverter's output or input, is therefore one straight metal2 column, and only nets that join several positions take a track. Tracks whose spans do not meet share a level. Where a column comes down from the p-channel row on one net and another comes up from the n-channel row on another net at the same place, the first net's track is placed above the second's, and a net list that needs both orders is refused. Series devices of a NAND stack are joined in metal1 between their facing terminals. The first layout, one row with a track for every net across the whole cell, made the extracted decoder 0.74 ns slow at tt and the latch outputs 180 ps apart. The present one gives 0.51 ns and 62 ps.
 
 ### Guard ring
 
