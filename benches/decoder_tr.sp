@@ -68,7 +68,7 @@ xload_q4 q4 vdd load_q4_q load_q4_qb vdd 0 latch
 
 .control
 set num_threads=1
-tran 10p 114n
+tran 40p 114n
 write decoder_tr.raw v(vdd) v(a) v(b) v(c) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(q0) v(q1) v(q2) v(q3) v(q4)
 .endc
 .end

@@ -35,7 +35,7 @@ cmodel32 model32 0 1.2p
 
 .control
 set num_threads=1
-tran 5p 40n 0 5p
+tran 20p 40n 0 20p
 write driver_tr.raw v(clk) v(gp1) v(gn1) v(model1) v(xcell1.cs) v(xcell1.du) v(gp32) v(gn32) v(model32) v(xcell32.cs) v(xcell32.du)
 .endc
 .end

@@ -33,7 +33,7 @@ def deck():
     ]
     for net in OUTPUTS + BITS:
         lines.append(f"xload_{net} {net} vdd load_{net}_q load_{net}_qb vdd 0 latch")
-    lines += ["", ".control", "set num_threads=1", f"tran 10p {len(codes) * HOLD * 1e9:g}n",
+    lines += ["", ".control", "set num_threads=1", f"tran 40p {len(codes) * HOLD * 1e9:g}n",
               "write decoder_tr.raw v(vdd) v(a) v(b) v(c) " + " ".join(f"v({net})" for net in OUTPUTS + BITS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

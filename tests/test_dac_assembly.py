@@ -103,7 +103,10 @@ def check_definitions(circuits, definitions):
         names = [element.name for element in circuit.elements]
         assert len(set(names)) == len(names), f"{name} uses an instance name twice"
         for element in circuit.elements:
-            assert "m" not in element.sizes, f"{name}.{element.name} has a multiplier"
+            # Allow a multiplier on the cascodes of a source only, never on a unit
+            if "m" in element.sizes:
+                assert element.cell == KIT_PREFIX + CASCODE_MIRROR.cascode_device and element.name.startswith("c_"), \
+                    f"{name}.{element.name} has a multiplier"
             if element.cell.startswith(KIT_PREFIX):
                 assert len(element.nets) == 4, f"{name}.{element.name} has {len(element.nets)} terminals"
                 continue
@@ -163,11 +166,11 @@ def check_cascodes(circuits, mirror=CASCODE_MIRROR, array=UNIT_ARRAY):
     placed = pins(circuits, one(instances(circuits, "dac8", array.name), "unit arrays"))
     for source in array.sources:
         found = [element for element in transistors(top) if element.nets[2] == placed[source.name]]
-        assert len(found) == source.weight, f"{source.name} has {len(found)} cascodes"
-        for element in found:
-            assert element.cell == KIT_PREFIX + mirror.cascode_device
-            assert element.nets == (f"cs_{source.name}", "vcas", placed[source.name], "vss")
-            assert element.sizes == {"w": mirror.cascode_width, "l": mirror.cascode_length}
+        assert len(found) == 1, f"{source.name} has {len(found)} cascode instances"
+        element = found[0]
+        assert element.cell == KIT_PREFIX + mirror.cascode_device
+        assert element.nets == (f"cs_{source.name}", "vcas", placed[source.name], "vss")
+        assert element.sizes == {"w": mirror.cascode_width, "l": mirror.cascode_length, "m": source.weight}
 
 
 def switch_of(circuits, source):

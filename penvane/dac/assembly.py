@@ -178,11 +178,15 @@ class Dac:
                                       mirror.cascode_width, mirror.replica_length))
         return devices
 
-    def cascodes(self, source):
+    def cascode(self, source):
+        """One cascode of the unit size for each unit of a source, written as one instance with m = weight.
+
+        The cascodes share one mismatch draw, which moves the source current far less than a unit's
+        draw does, and the netlist stays small enough for the linearity sweeps.
+        """
         mirror = self.mirror
-        return [Transistor(f"c_{source.name}_{index}", mirror.cascode_device, f"cs_{source.name}", "vcas",
-                           source.name, "vss", mirror.cascode_width, mirror.cascode_length)
-                for index in range(1, source.weight + 1)]
+        return Transistor(f"c_{source.name}", mirror.cascode_device, f"cs_{source.name}", "vcas", source.name,
+                          "vss", mirror.cascode_width, mirror.cascode_length)
 
     def sources(self):
         """Cascodes, switch pair and driver of every source, unary sources first."""
@@ -197,7 +201,7 @@ class Dac:
                 "outp": "outp", "outn": "outn", "cs": f"cs_{source.name}", "vss": "vss"} | gates), pair.name)
             drive = Instance(f"driver_{source.name}", connect(driver, {
                 "d": inputs[source.name], "clk": CLOCK, "vdd": "vddd", "vss": "vss"} | gates), driver.name)
-            entries.append({"name": source.name, "weight": source.weight, "cascodes": self.cascodes(source),
+            entries.append({"name": source.name, "weight": source.weight, "cascode": self.cascode(source),
                             "switch": switch, "driver": drive})
         return entries
 

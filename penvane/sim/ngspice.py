@@ -1,4 +1,5 @@
 # ngspice batch runs
+import os
 import re
 import shutil
 import subprocess
@@ -11,7 +12,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", timeout=900):
+def run(deck, folder, name="run", timeout=900, environment=None):
     """Run one deck in batch mode in its own folder and return the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -21,7 +22,8 @@ def run(deck, folder, name="run", timeout=900):
     if ngspice is None:
         raise SimulationError("ngspice is not on PATH")
     result = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+                            text=True, timeout=timeout, stdin=subprocess.DEVNULL,
+                            env=None if environment is None else os.environ | environment)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

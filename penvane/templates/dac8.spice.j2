@@ -17,9 +17,7 @@
 {% for source in sources %}
 
 * Source {{ source.name }}, {{ source.weight }} LSB
-{% for t in source.cascodes %}
-{{ device(t) }}
-{% endfor %}
+{{ device(source.cascode) }} m={{ source.weight }}
 {{ instance(source.switch) }}
 {{ instance(source.driver) }}
 {% endfor %}

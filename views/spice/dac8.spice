@@ -586,305 +586,62 @@ xn4 s3 vcas s4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9
 xn5 s4 vcas vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9
 
 * Source u1, 32 LSB
-xc_u1_1 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_2 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_3 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_4 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_5 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_6 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_7 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_8 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_9 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_10 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_11 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_12 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_13 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_14 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_15 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_16 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_17 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_18 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_19 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_20 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_21 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_22 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_23 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_24 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_25 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_26 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_27 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_28 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_29 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_30 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_31 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u1_32 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_u1 cs_u1 vcas u1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=32
 xswitch_u1 outp outn gp_u1 gn_u1 cs_u1 vss switch_pair_32
 xdriver_u1 t1 clkbuf gp_u1 gn_u1 vddd vss switch_driver_32
 
 * Source u2, 32 LSB
-xc_u2_1 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_2 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_3 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_4 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_5 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_6 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_7 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_8 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_9 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_10 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_11 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_12 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_13 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_14 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_15 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_16 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_17 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_18 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_19 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_20 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_21 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_22 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_23 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_24 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_25 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_26 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_27 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_28 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_29 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_30 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_31 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u2_32 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_u2 cs_u2 vcas u2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=32
 xswitch_u2 outp outn gp_u2 gn_u2 cs_u2 vss switch_pair_32
 xdriver_u2 t2 clkbuf gp_u2 gn_u2 vddd vss switch_driver_32
 
 * Source u3, 32 LSB
-xc_u3_1 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_2 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_3 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_4 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_5 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_6 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_7 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_8 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_9 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_10 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_11 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_12 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_13 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_14 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_15 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_16 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_17 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_18 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_19 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_20 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_21 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_22 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_23 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_24 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_25 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_26 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_27 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_28 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_29 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_30 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_31 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u3_32 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_u3 cs_u3 vcas u3 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=32
 xswitch_u3 outp outn gp_u3 gn_u3 cs_u3 vss switch_pair_32
 xdriver_u3 t3 clkbuf gp_u3 gn_u3 vddd vss switch_driver_32
 
 * Source u4, 32 LSB
-xc_u4_1 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_2 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_3 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_4 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_5 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_6 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_7 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_8 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_9 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_10 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_11 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_12 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_13 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_14 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_15 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_16 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_17 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_18 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_19 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_20 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_21 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_22 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_23 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_24 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_25 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_26 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_27 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_28 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_29 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_30 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_31 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u4_32 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_u4 cs_u4 vcas u4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=32
 xswitch_u4 outp outn gp_u4 gn_u4 cs_u4 vss switch_pair_32
 xdriver_u4 t4 clkbuf gp_u4 gn_u4 vddd vss switch_driver_32
 
 * Source u5, 32 LSB
-xc_u5_1 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_2 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_3 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_4 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_5 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_6 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_7 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_8 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_9 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_10 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_11 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_12 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_13 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_14 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_15 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_16 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_17 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_18 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_19 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_20 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_21 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_22 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_23 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_24 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_25 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_26 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_27 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_28 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_29 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_30 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_31 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u5_32 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_u5 cs_u5 vcas u5 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=32
 xswitch_u5 outp outn gp_u5 gn_u5 cs_u5 vss switch_pair_32
 xdriver_u5 t5 clkbuf gp_u5 gn_u5 vddd vss switch_driver_32
 
 * Source u6, 32 LSB
-xc_u6_1 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_2 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_3 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_4 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_5 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_6 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_7 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_8 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_9 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_10 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_11 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_12 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_13 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_14 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_15 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_16 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_17 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_18 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_19 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_20 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_21 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_22 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_23 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_24 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_25 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_26 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_27 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_28 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_29 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_30 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_31 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u6_32 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_u6 cs_u6 vcas u6 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=32
 xswitch_u6 outp outn gp_u6 gn_u6 cs_u6 vss switch_pair_32
 xdriver_u6 t6 clkbuf gp_u6 gn_u6 vddd vss switch_driver_32
 
 * Source u7, 32 LSB
-xc_u7_1 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_2 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_3 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_4 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_5 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_6 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_7 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_8 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_9 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_10 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_11 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_12 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_13 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_14 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_15 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_16 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_17 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_18 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_19 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_20 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_21 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_22 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_23 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_24 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_25 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_26 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_27 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_28 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_29 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_30 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_31 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_u7_32 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_u7 cs_u7 vcas u7 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=32
 xswitch_u7 outp outn gp_u7 gn_u7 cs_u7 vss switch_pair_32
 xdriver_u7 t7 clkbuf gp_u7 gn_u7 vddd vss switch_driver_32
 
 * Source b16, 16 LSB
-xc_b16_1 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_2 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_3 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_4 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_5 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_6 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_7 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_8 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_9 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_10 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_11 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_12 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_13 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_14 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_15 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b16_16 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_b16 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=16
 xswitch_b16 outp outn gp_b16 gn_b16 cs_b16 vss switch_pair_16
 xdriver_b16 q4 clkbuf gp_b16 gn_b16 vddd vss switch_driver_1
 
 * Source b8, 8 LSB
-xc_b8_1 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b8_2 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b8_3 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b8_4 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b8_5 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b8_6 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b8_7 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b8_8 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_b8 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=8
 xswitch_b8 outp outn gp_b8 gn_b8 cs_b8 vss switch_pair_8
 xdriver_b8 q3 clkbuf gp_b8 gn_b8 vddd vss switch_driver_1
 
 * Source b4, 4 LSB
-xc_b4_1 cs_b4 vcas b4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b4_2 cs_b4 vcas b4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b4_3 cs_b4 vcas b4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b4_4 cs_b4 vcas b4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_b4 cs_b4 vcas b4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=4
 xswitch_b4 outp outn gp_b4 gn_b4 cs_b4 vss switch_pair_4
 xdriver_b4 q2 clkbuf gp_b4 gn_b4 vddd vss switch_driver_1
 
 * Source b2, 2 LSB
-xc_b2_1 cs_b2 vcas b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
-xc_b2_2 cs_b2 vcas b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_b2 cs_b2 vcas b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=2
 xswitch_b2 outp outn gp_b2 gn_b2 cs_b2 vss switch_pair_2
 xdriver_b2 q1 clkbuf gp_b2 gn_b2 vddd vss switch_driver_1
 
 * Source b1, 1 LSB
-xc_b1_1 cs_b1 vcas b1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xc_b1 cs_b1 vcas b1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=1
 xswitch_b1 outp outn gp_b1 gn_b1 cs_b1 vss switch_pair
 xdriver_b1 q0 clkbuf gp_b1 gn_b1 vddd vss switch_driver_1
 

@@ -37,6 +37,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `penvane/kit.py` | Kit paths from `$PDK_ROOT` and the model bins of each device |
 | `penvane/primitives/` | One parameter set per file, with its templates in `penvane/templates/`, and the placement and wiring geometry that they share |
 | `penvane/cells/` | Circuit cells drawn from the primitives |
+| `penvane/dac/` | The `dac8` assembly, which writes the DAC's netlist from the cells |
 | `penvane/measure/` | The testbenches' own measurements |
 | `penvane/checks/` | The ring-continuity check |
 | `benches/` | Sign-off testbenches |
@@ -60,6 +61,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `current_cell_32` | The 32 LSB source: `cascode_mirror` with 32 output units whose cascodes share one source node, driving `switch_pair_32` | As `current_cell` |
 | `latch` | The dynamic D latch, transparent while `clk` is high, with matched outputs | `d`, `clk`, `q`, `qb` (metal1), `vdd`, `vss` |
 | `decoder` | The 3-to-7 thermometer decoder of NAND gates and inverters, sized to the reference inverter | `a`, `b`, `c` (code, `a` the MSB), `t1` to `t7` (thermometer outputs), all metal1, `vdd`, `vss` |
+| `clock_buffer` | Two reference inverters in series, which buffer the clock of the twelve latches | `clk`, `clko` (metal1), `vdd`, `vss` |
 | `binary_buffer` | The five binary bits, each through an inverter and a NAND gate with its other input high | `d0` to `d4`, `q0` to `q4` (metal1), `vdd`, `vss` |
 | `unit_array` | The DAC's 19 × 19 array of `nfet_01v8_lvt` units (W = 2.5 µm, L = 7 µm) in the `hierarchical` sequence, with a p+ guard ring and a tap strip under every row | `u1` to `u7`, `b16`, `b8`, `b4`, `b2`, `b1`, `ref1` to `ref4` (drains, metal3), `g` (gates, metal2), `vss` (metal1) |
 
@@ -131,13 +133,13 @@ The transmission gates are 0.3 µm long so that both of their stripes can leave 
 
 The decoder realises Table 4.3 of *High-Speed Design of High-Resolution DACs* (section 4.4.1) with two gate levels from every input to every output. The gate list and every width come from the gate-sizing procedure (`doc/sizing/gates.md`), which sizes each gate to the reference inverter (0.42 and 1.16 / 0.15 µm) by the series and parallel W/L rules. A NAND gate stacks its n-channel devices with the first input nearest the output. The table itself is extracted from the thesis into `tests/fixtures/thermometer_code_table.tsv` by `tests/fixtures/extract_code_table.py`, and `penvane/code_table.py` reads it for the sizing procedure, the tests and the `decoder_tr` testbench.
 
-The binary path gives each of the five binary bits an inverter and a NAND2 of the decoder's size with its second input tied high. Each binary latch input is therefore driven through two gate levels by the same output gate as most thermometer outputs. The binary path is still faster than the decoder, by 0.28 ns to 0.59 ns on the extracted cells, because the decoder's inputs fan out to several gates. The latches retime both halves at the rising clock edge, so the difference only uses setup time.
+The binary path gives each of the five binary bits an inverter and a NAND2 of the decoder's size with its second input tied high. Each binary latch input is therefore driven through two gate levels by the same output gate as most thermometer outputs. The binary path is still faster than the decoder, by up to 0.23 ns (ff_cold) to 0.49 ns (ss_cold) on the extracted cells, because the decoder's inputs fan out to several gates. The latches retime both halves at the rising clock edge, so the difference only uses setup time.
 
 Both cells are drawn by the `gate_row` primitive. See the logic layout section below.
 
 ### Logic layout
 
-The latch, the decoder, the binary path and the clock buffer are drawn by one layout scheme (`penvane/primitives/logic_row.py`). The n-channel devices stand in a row over the ground rail, the p-channel devices in a row over the supply rail and its n-well tap, and a channel of metal1 tracks lies between the two rows. The p-channel device of each position sits over the n-channel device of the same position, with their diffusions lined up. A drain or gate that both devices share, such as an inverter's output or input, is therefore one straight metal2 column, and only nets that join several positions take a track. Tracks whose spans do not meet share a level. Where a column comes down from the p-channel row on one net and another comes up from the n-channel row on another net at the same place, the first net's track is placed above the second's, and a net list that needs both orders is refused. Series devices of a NAND stack are joined in metal1 between their facing terminals. The first layout, one row with a track for every net across the whole cell, made the extracted decoder 0.74 ns slow at tt and the latch outputs 180 ps apart. The present one gives 0.51 ns and 62 ps.
+The latch, the decoder, the binary path and the clock buffer are drawn by one layout scheme (`penvane/primitives/logic_row.py`). The n-channel devices stand in a row over the ground rail, the p-channel devices in a row over the supply rail and its n-well tap, and a channel of metal1 tracks lies between the two rows. The p-channel device of each position sits over the n-channel device of the same position, with their diffusions lined up. A drain or gate that both devices share, such as an inverter's output or input, is therefore one straight metal2 column, and only nets that join several positions take a track. Tracks whose spans do not meet share a level. Where a column comes down from the p-channel row on one net and another comes up from the n-channel row on another net at the same place, the first net's track is placed above the second's, and a net list that needs both orders is refused. Series devices of a NAND stack are joined in metal1 between their facing terminals. The first layout, one row with a track for every net across the whole cell, made the extracted decoder 0.74 ns slow at tt and the latch outputs 180 ps apart. The present one gives 0.51 ns and 62 ps. It also loads the latch outputs less, so the clock and data edges that couple into `q` and `qb` reach the switch gates more strongly. In `driver_tr` the 1 LSB output is kicked by 0.76 mV to 1.0 mV at those edges, against 0.66 mV with the one-row latch.
 
 ### Guard ring
 
@@ -146,6 +148,24 @@ The `guard_ring` primitive draws a p+ tap ring in the substrate or an n+ tap rin
 ### Layout
 
 Each drawn cell places Magic's sky130 device generators with one finger and the gate contact on top, and wires them in the same Python code that lists the netlist devices. Sources and drains leave the devices on metal2 stubs, and rails run on metal1 over tap strips. Before anything is written, the drawing is checked for generated devices closer than 0.3 µm, for metal of two nets that touches or sits closer than 0.14 µm, and for a net whose metal falls apart into pieces. A fault that must reach LVS or DRC can therefore only be planted where these checks do not look, such as the layout template, an untagged shape or the guard ring, as the patches in `tests/faults/` do.
+
+## The DAC
+
+`python -m penvane.dac --out build` writes `build/spice/dac8.spice` from the parameter set `DAC8` in `penvane/dac/assembly.py`, and `make build` does it with the cells. The DAC has no layout yet, so the netlist is the schematic that the sign-off simulates.
+
+| Port | Direction | Description |
+|---|---|---|
+| `d7` to `d0` | input | Offset-binary code, `d7` the MSB |
+| `clk` | input | Conversion clock, buffered by `clock_buffer` for the twelve latches |
+| `iref` | input | Reference current, 10 µA sunk into the block, and the node of every unit gate |
+| `outp`, `outn` | output | Complementary output currents, `outp` carrying code × 2.5 µA |
+| `vdda` | supply | Analog supply of the bias |
+| `vddd` | supply | Digital supply of the decoder, the buffers, the latches and the drivers |
+| `vss` | supply | Common ground and substrate |
+
+The trim ports of the plan are not in the netlist yet, because the trim is not built.
+
+The netlist holds one `unit_array` in the `hierarchical` sequence, with every unit its own instance, and the bias of `cascode_mirror`: a native cascode on each of the four reference units, the bias unit, the p-channel mirror and the replica stack that makes `vcas`. Each of the twelve sources has as many native cascodes as it has units, from its array net to its common source, and one switch pair of 0.42 µm per LSB. The unary sources `u1` to `u7` take the thermometer outputs `t1` to `t7` through `switch_driver_32`, so the thermometer code switches them in the order that the sequence chose. The binary sources take the outputs of `binary_buffer` through `switch_driver_1`.
 
 ## Sizing
 
@@ -170,6 +190,7 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `latch_tr` | `hold_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. The bench also prints the skew between `q` and `qb`, the delay from the rising clock edge to each output, and the droop of the storage nodes over a 5 ns low clock phase. `benches/make_latch_tr.py` writes the deck |
 | `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | Each switch driver, clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA, feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worse edge and weight. `gate_peak_v` is the highest switch gate voltage, `cascode_vds_min_v` the lowest voltage across the output cascode through the edges, and `edge_skew_ps` the difference of the 50 % crossing times of the two weights |
 | `decoder_tr` | `delay_ns`, `table_errors` | The code steps through 57 codes, 2 ns each, so that each of the 56 transitions between two codes happens once, with 50 ps input edges. Every decoder output and every binary-path output drives the data input of an extracted latch held transparent. `delay_ns` is the time from the first input's 50 % crossing to the last 50 % crossing of any output, the slowest transition. `table_errors` counts the outputs that do not read as the table's value (above 90 % or below 10 % of the supply) before the next edge. The five binary inputs follow `c`, and the bench also prints `binary_delay_ns` and `path_skew_ns`, the largest difference between a decoder delay and a binary-path delay. `benches/make_decoder_tr.py` writes the deck |
+| `linearity` | `dnl_untrimmed_lsb`, `inl_untrimmed_lsb`, `carry_error_lsb` | A command testbench (`python -m penvane.measure.linearity`) run once for each corner and mismatch sample. With the clock held high, so that the latches are transparent, one `.dc` sweeps a code voltage from 0 to 255, and behavioural sources make the eight data bits from it. Each output runs through a 0 V ammeter and 500 Ω to `vdda`. The twelve source currents are taken at the cumulative codes 0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192 and 224, the 256 outputs are built from them by superposition, and the direct values are used at the major-carry codes 31, 32, 63, 64, 127 and 128. DNL and INL use the endpoint line in units of the average LSB, and `carry_error_lsb` is the largest difference between the direct and the superposed outputs at the six carry codes. Three separate operating points (codes 37, 128 and 201) must lie within 0.25 LSB of the superposed outputs, or the run fails. The sweep runs in ngspice's own mode, because under `ngbehavior=hsa` it needs about 275 Newton iterations a code instead of 34. `tests/test_linearity_modes.py` shows that both modes give the same output currents within 10 ppm at one code |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.
@@ -183,24 +204,31 @@ The sign-off applies each patch to a copy of the project, rebuilds the cells it 
 | `cascode_gate_open` | The layout template leaves out the bar that joins the cascode gates | `lvs` of `cascode_mirror` and `current_cell` |
 | `output_short` | An untagged metal2 bridge joins the `outp` and `outn` pads of the switch pair | `lvs` of `switch_pair` and `current_cell` |
 | `array_spacing` | The guard ring of the unit array moves 0.75 µm closer to the last column, so its tap sits 0.15 µm from the unit diffusion | `drc` of `unit_array` |
+| `unary_half_width` | The netlist gives every unit of the unary source `u4` half the unit width | `spec:dnl_untrimmed` of `dac8` |
 | `guard_ring_gap` | The tap of the array's guard ring is cut for 10 nm under the metal1 join of a tap strip, while its local interconnect and metal1 stay closed | `make check-rings`, which reports a ring gap |
 
 ## Results
 
-The figures below come from `make signoff` on the extracted netlists with R and C, run on 2026-12-19 with the sizes of `penvane/cells/sizes.py`. The worst corner is named in each row. The `unit_array` figure includes the drop in its ground mesh, because the extracted array carries the resistance of its rails and straps.
+The figures below come from `signoff run signoff/cells.toml` on the extracted netlists with R and C, run on 2026-12-20 with the sizes of `penvane/cells/sizes.py`. The worst corner is named in each row. The `unit_array` figure includes the drop in its ground mesh, because the extracted array carries the resistance of its rails and straps.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | `unit_matching` | σ/mean at most 1.5 % | 1.19 % | tt, 30 samples |
 | `mirror_accuracy` | at most 2 % | 0.50 % | sf_cold |
-| `cell_output_resistance` | at least 200 MΩ | 612 MΩ | ss_cold |
-| `cell_compliance` | at most 1.05 V | 0.742 V | ff_cold |
-| `switch_timing_spread` | σ at most 20 ps | 7.6 ps | tt, 30 samples |
+| `cell_output_resistance` | at least 200 MΩ | 614 MΩ | ss_cold |
+| `cell_compliance` | at most 1.05 V | 0.741 V | ff_cold |
+| `switch_timing_spread` | σ at most 20 ps | 5.1 ps | tt, 30 samples |
 | `array_systematic_error` | at most 0.1 LSB | 0.0063 LSB | ff_cold |
 | `srd_static_current` | at most 10 µA | 4.91 µA | ff_cold |
 | `srd_static_range` | at most 10 µA | 4.91 µA | ff_cold, −40 °C, 1.575 V |
 | `srd_level_margin` | at least 0.1 V | 0.169 V | sf_cold, 85 °C, 1.425 V |
 | `latch_hold` | at most 1000 ps | −50 ps | ff_cold |
+| `driver_gate_peak` | at most 1.8 V | 1.61 V | ff_cold |
+| `driver_cascode_vds` | at least 0.15 V | 0.191 V | ss_cold |
+| `decoder_delay` | at most 1.5 ns | 0.78 ns | ss_cold |
+| `decoder_table` | 0 errors | 0 | every corner |
+
+Two rows of the same run are not met and stay in `signoff/pending` with their figures. `driver_settling` (at most 4.5 ns) is 17.0 ns to 17.2 ns, because the clock and data edges that follow a step kick the 1 LSB output by 0.76 mV to 1.0 mV, beyond its 0.625 mV band. `driver_edge_skew` (at most 20 ps) is 14 ps to 58 ps.
 
 The 30 samples of `unit_matching` give σ/mean to about ±13 %. The unit-area procedure measured 1.01 % for the same unit over 200 samples.
 
