@@ -165,10 +165,13 @@ the work will build it.
        mode once a test shows identical nominal figures in both modes. The
        time of every check is measured at the first sign-off of the DAC and
        kept in ``doc/ci_time.md``.
-     - Not built yet. The CI time ledger in ``doc/ci_time.md`` is measured
-       when the assembled DAC is first signed off. The test of identical
-       nominal figures in both ngspice modes comes with the first command
-       testbench that uses ngspice's own mode.
+     - The ``linearity`` testbench runs its sweep in ngspice's own mode,
+       where it needs about 34 Newton iterations a code against about 275
+       under ``ngbehavior=hsa``, and with device bypass.
+       ``tests/test_linearity_modes.py`` runs one code of the DAC in both
+       modes and requires the output currents to agree within 10 ppm (they
+       differ by 3 ppm). ``doc/ci_time.md`` records the time of every check
+       of the CI on two cores.
    * - R9. One ``m=N`` instance shares one mismatch draw
      - Moderate
      - The kit scales σ(Vth) by 1/√(l·w·mult) but draws once per instance.
@@ -184,7 +187,11 @@ the work will build it.
        same source written with ``m=32`` gives the wrong σ.
        ``tests/test_unit_device.py`` requires that no netlist line carries
        ``m=``. These tests are built with the foundation and the unit device
-       with dummies.
+       with dummies. In the ``dac8`` netlist every unit is its own instance,
+       and only the cascodes of a source share one instance with ``m`` equal
+       to its weight, because a cascode's draw barely moves the source
+       current. ``tests/test_dac_assembly.py`` refuses a multiplier anywhere
+       else.
    * - R10. A ``reset`` can redraw the mismatch
      - Moderate, partly confirmed
      - With the seed set by ``set rndseed``, one unit in one ngspice process

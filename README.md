@@ -230,6 +230,18 @@ The figures below come from `signoff run signoff/cells.toml` on the extracted ne
 
 Two rows of the same run are not met and stay in `signoff/pending` with their figures. `driver_settling` (at most 4.5 ns) is 17.0 ns to 17.2 ns, because the clock and data edges that follow a step kick the 1 LSB output by 0.76 mV to 1.0 mV, beyond its 0.625 mV band. `driver_edge_skew` (at most 20 ps) is 14 ps to 58 ps.
 
+The DAC's rows are held on the schematic until the DAC has a layout, and they stay in `signoff/pending` until then. The figures below come from `signoff run signoff/dac8.toml` in the CI run of 2026-12-20 (`doc/ci_time.md`), on the schematic.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| `dnl_untrimmed` | at most 0.5 LSB | 0.0077 LSB | sf_cold |
+| `dnl_untrimmed_mc` | at most 0.5 LSB | 0.247 LSB | tt, 30 samples |
+| `carry_consistency` | at most 0.1 LSB | 0.0051 LSB | sf_cold |
+| `inl_untrimmed` (stretch) | at most 0.5 LSB | 0.0124 LSB | ss_cold |
+| `inl_untrimmed_mc` (stretch) | at most 0.5 LSB | 0.277 LSB | tt, 30 samples |
+
+With no mismatch the full scale is 638.15 µA at tt, 0.1 % above 637.5 µA. An operating point of the netlist at tt puts the drains of the reference units about 13 mV below those of the source units (0.389 V against 0.402 V for `u1`), which can explain a difference of this size through the units' output resistance. The planted `unary_half_width` fault gives a DNL of 18.0 LSB to 19.0 LSB.
+
 The 30 samples of `unit_matching` give σ/mean to about ±13 %. The unit-area procedure measured 1.01 % for the same unit over 200 samples.
 
 | Corner | Cascode gate (V) | Unit drain (V) | Switch source (V) | Cascode Vds (V) |
