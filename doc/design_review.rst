@@ -258,9 +258,13 @@ the work will build it.
        supply) replaces M1, and a ``pfet_01v8_hvt`` accelerator M5, driven
        by the complementary input, pulls hard while the gate is high.
      - ``doc/trials/srd_fall.md`` runs the drawn driver into a 1 LSB and a
-       32 LSB switch pair at the six corners. The ``driver_tr`` rows
-       ``driver_settling`` and ``driver_gate_peak`` are not built yet and
-       come with the latch and the switch driver.
+       32 LSB switch pair at the six corners. The ``driver_tr`` row
+       ``driver_gate_peak`` is met (1.61 V at ff_cold). The row
+       ``driver_settling`` carries this finding and the second review's
+       case 1, and it stays open: the 32 LSB output settles in 4.1 ns to
+       4.9 ns (over 4.5 ns at ss_cold only), while the 1 LSB output settles
+       in 4.4 ns but is then kicked by 0.76 mV to 1.0 mV at the next clock
+       and data edges, outside its 0.625 mV band at its gain of 255.
    * - R15. The low level loses its margin inside the specified range
      - Moderate
      - With the plan's single native diode the low level stays only 13 mV
@@ -353,7 +357,7 @@ alone, and nothing was simulated for it.
        and falling, estimated from one switch scaled to full scale), before
        any latch delay. The suggested fix failed in the same trial, because
        its pull-down has only VDD minus the low level as gate drive and never
-       turns on at the ss corners. The SRD is not built yet. Its pending row
-       ``cells:spec:srd_static_current`` carries the rule that the driver
-       must turn a 32 LSB switch off in time for 5 ns settling at every
-       corner, and the ``settling`` row of ``dac8`` stays pending.
+       turns on at the ss corners. The drawn SRD replaces M1 (R14), and the
+       ``driver_tr`` row ``driver_settling`` now holds the case on the
+       extracted switch drivers and current cells. It is not met yet (see
+       R14), and the ``settling`` row of ``dac8`` stays pending.
