@@ -139,7 +139,7 @@ Both cells are drawn by the `gate_row` primitive. See the logic layout section b
 
 ### Logic layout
 
-The latch, the decoder, the binary path and the clock buffer are drawn by one layout scheme (`penvane/primitives/logic_row.py`). The n-channel devices stand in a row over the ground rail, the p-channel devices in a row over the supply rail and its n-well tap, and a channel of metal1 tracks lies between the two rows. The p-channel device of each position sits over the n-channel device of the same position, with their diffusions lined up. A drain or gate that both devices share, such as an inverter's output or input, is therefore one straight metal2 column, and only nets that join several positions take a track. Tracks whose spans do not meet share a level. Where a column comes down from the p-channel row on one net and another comes up from the n-channel row on another net at the same place, the first net's track is placed above the second's, and a net list that needs both orders is refused. Series devices of a NAND stack are joined in metal1 between their facing terminals. The first layout, one row with a track for every net across the whole cell, made the extracted decoder 0.74 ns slow at tt and the latch outputs 180 ps apart. The present one gives 0.51 ns and 62 ps. It also loads the latch outputs less, so the clock and data edges that couple into `q` and `qb` reach the switch gates more strongly. In `driver_tr` the 1 LSB output is kicked by 0.76 mV to 1.0 mV at those edges, against 0.66 mV with the one-row latch. The same layout with the earlier 0.42 µm transmission gates, or with both halves 0.84 µm wide, settled the 1 LSB output in 17.1 ns to 17.4 ns as well, so the kicks do not come from the wider p-channel halves.
+The latch, the decoder, the binary path and the clock buffer are drawn by one layout scheme (`penvane/primitives/logic_row.py`). The n-channel devices stand in a row over the ground rail, the p-channel devices in a row over the supply rail and its n-well tap, and a channel of metal1 tracks lies between the two rows. The p-channel device of each position sits over the n-channel device of the same position, with their diffusions lined up. A drain or gate that both devices share, such as an inverter's output or input, is therefore one straight metal2 column, and only nets that join several positions take a track. Tracks whose spans do not meet share a level. Where a column comes down from the p-channel row on one net and another comes up from the n-channel row on another net at the same place, the first net's track is placed above the second's, and a net list that needs both orders is refused. Series devices of a NAND stack are joined in metal1 between their facing terminals. The first layout, one row with a track for every net across the whole cell, made the extracted decoder 0.74 ns slow at tt and the latch outputs 180 ps apart. The present one gives 0.51 ns and 62 ps. It also loads the latch outputs less, so the clock and data edges that couple into `q` and `qb` reach the switch gates more strongly. In `driver_tr` the 1 LSB output is kicked by 0.76 mV to 1.0 mV at those edges, against 0.66 mV with the one-row latch. The same layout with the earlier 0.42 µm transmission gates, or with both halves 0.84 µm wide, settled the 1 LSB output in 17.1 ns to 17.4 ns as well, so the kicks do not come from the wider p-channel halves. Placing the output inverters at the two ends of the row, which shortens the output tracks and moves them away from the clock and data tracks, left the kicks as they were and raised the latch skew to 114 ps at tt and 290 ps at ss_cold. The outputs move by about 20 mV at each edge, mostly through the storage nodes and the output inverters, and the switch gates follow by 4 mV to 6 mV.
 
 ### Guard ring
 
