@@ -112,7 +112,7 @@ CASCODE_MIRROR = CascodeMirror(name="cascode_mirror", unit_width=UNIT_WIDTH, uni
                                cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH,
                                replicas=REPLICAS, replica_length=REPLICA_LENGTH)
 
-# The 1 LSB switch pair, its gates padded to the load of the 32 LSB switch
+# The 1 LSB switch pair, unpadded, because pads on its gates slowed the real 1 LSB cell to 10 ns to 18 ns
 SWITCH_PAIR = SwitchPair(name="switch_pair", pads=0)
 
 CURRENT_CELL = CurrentCell(name="current_cell", mirror=CASCODE_MIRROR, pair=SWITCH_PAIR)
