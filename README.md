@@ -209,7 +209,7 @@ The sign-off applies each patch to a copy of the project, rebuilds the cells it 
 
 ## Results
 
-The figures below come from `signoff run signoff/cells.toml` on the extracted netlists with R and C, run on 2026-12-20 with the sizes of `penvane/cells/sizes.py`. The worst corner is named in each row. The `unit_array` figure includes the drop in its ground mesh, because the extracted array carries the resistance of its rails and straps.
+The figures below come from `signoff run signoff/cells.toml` on the extracted netlists with R and C, in the CI run of commit 853d55e on 2026-12-20, with the sizes of `penvane/cells/sizes.py`. The worst corner is named in each row. The `unit_array` figure includes the drop in its ground mesh, because the extracted array carries the resistance of its rails and straps.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -224,13 +224,13 @@ The figures below come from `signoff run signoff/cells.toml` on the extracted ne
 | `srd_level_margin` | at least 0.1 V | 0.169 V | sf_cold, 85 °C, 1.425 V |
 | `latch_hold` | at most 1000 ps | −50 ps | ff_cold |
 | `driver_gate_peak` | at most 1.8 V | 1.61 V | ff_cold |
-| `driver_cascode_vds` | at least 0.15 V | 0.191 V | ss_cold |
+| `driver_cascode_vds` | at least 0.15 V | 0.192 V | ss_hot |
 | `decoder_delay` | at most 1.5 ns | 0.78 ns | ss_cold |
 | `decoder_table` | 0 errors | 0 | every corner |
 
 Two rows of the same run are not met and stay in `signoff/pending` with their figures. `driver_settling` (at most 4.5 ns) is 17.0 ns to 17.2 ns, because the clock and data edges that follow a step kick the 1 LSB output by 0.76 mV to 1.0 mV, beyond its 0.625 mV band. `driver_edge_skew` (at most 20 ps) is 14 ps to 58 ps.
 
-The DAC's rows are held on the schematic until the DAC has a layout, and they stay in `signoff/pending` until then. The figures below come from `signoff run signoff/dac8.toml` in the CI run of 2026-12-20 (`doc/ci_time.md`), on the schematic.
+The DAC's rows are held on the schematic until the DAC has a layout, and they stay in `signoff/pending` until then. The figures below come from `signoff run signoff/dac8.toml` on the schematic, in the CI runs of commits 92f7572 and 853d55e on 2026-12-20, which gave the same figures.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # CI time
 
-The times below come from one run of `.ci/run` on a clean clone of commit 92f7572, started on 2026-12-20 at 03:37 UTC on this machine with the run held to two cores (`taskset -c 0,1`) and an empty `HOME`. The whole run took 43.4 minutes against the limit of 60 minutes. `signoff` ran two simulations at a time.
+The times below come from one run of `.ci/run` on a clean clone of commit 92f7572, started on 2026-12-20 at 03:37 UTC on this machine with the run held to two cores (`taskset -c 0,1`) and an empty `HOME`. The whole run took 43.4 minutes against the limit of 60 minutes. `signoff` ran two simulations at a time. A second run on commit 853d55e, in the same way, took 35.8 minutes.
 
 ## Stages
 
