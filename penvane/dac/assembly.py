@@ -1,26 +1,15 @@
 # DAC assembly
 from dataclasses import dataclass, replace
 
-import jinja2
-
 from penvane.cells import (BINARY_BUFFER, CASCODE_MIRROR, CLOCK_BUFFER, DECODER, SWITCH_DRIVER_1,
                            SWITCH_DRIVER_32, SWITCH_PAIR, SWITCH_PAIR_32, UNIT_ARRAY)
 from penvane.cells.switch_driver import SwitchDriver
 from penvane.kit import DEFAULT_KIT, Kit
-from penvane.primitives.base import NAME, TEMPLATES, ParameterError, Transistor, check_grid, number
+from penvane.primitives.base import NAME, ParameterError, Transistor, check_grid, render
 from penvane.primitives.cascode_mirror import CascodeMirror
 from penvane.primitives.centroid_array import CentroidArray
 from penvane.primitives.gate_row import GateRow
 from penvane.primitives.sequences import unary_sources
-
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-    undefined=jinja2.StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
-_environment.filters["um"] = number
 
 # Segmentation of the 8-bit code
 UNARY_COUNT = 7
@@ -236,7 +225,7 @@ class Dac:
                 "bias": self.bias(), "sources": self.sources(), "logic": self.logic()}
 
     def spice(self):
-        return _environment.get_template("dac8.spice.j2").render(self.context())
+        return render("dac8.spice.j2", self.context())
 
 
 DAC8 = Dac(name="dac8", array=UNIT_ARRAY, mirror=CASCODE_MIRROR, switch_width=SWITCH_WIDTH, pairs=SWITCH_PAIRS,

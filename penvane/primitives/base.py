@@ -59,6 +59,11 @@ def number(value):
 _environment.filters["um"] = number
 
 
+def render(template, context):
+    """One of the library's templates filled in from a context."""
+    return _environment.get_template(template).render(context)
+
+
 class Primitive:
     """One parameter set, rendered to a SPICE subcircuit and a Magic Tcl script."""
 
@@ -85,7 +90,7 @@ class Primitive:
         return values
 
     def spice(self):
-        return _environment.get_template(f"{self.template}.spice.j2").render(self.context())
+        return render(f"{self.template}.spice.j2", self.context())
 
     def tcl(self):
-        return _environment.get_template(f"{self.template}.tcl.j2").render(self.context())
+        return render(f"{self.template}.tcl.j2", self.context())

@@ -130,7 +130,7 @@ class LogicRow(DrawnPrimitive):
                 if stripe.net == RAILS[device.model] or stripe.net in links:
                     continue
                 centre = round((stripe.left + stripe.right) / 2, 3)
-                columns.append((centre, side, stripe.net, device, "stripe"))
+                columns.append((centre, side, stripe.net, device, terminal))
             columns.append((gate_column(device), side, device.gate, device, "gate"))
 
         # Join the columns that line up on one net, and find each net's groups
@@ -230,10 +230,7 @@ class LogicRow(DrawnPrimitive):
                                via1(x, bar.bottom + VIA / 2, net)]
                     start = bar.bottom + VIA / 2
                 else:
-                    stripe = next(device.terminal(which) for which in ("drain", "source")
-                                  if device.terminal(which).net == net and
-                                  round((device.terminal(which).left + device.terminal(which).right) / 2, 3) == x)
-                    start = stripe.bottom + VIA / 2
+                    start = device.terminal(kind).bottom + VIA / 2
                     shapes.append(via1(x, start, net))
                 ends.setdefault((x, net), []).append(start)
         for (x, net), starts in ends.items():
