@@ -2,15 +2,22 @@ Design review
 =============
 
 The plan of ``dac8`` went through one design review before any design work
-began. The table below lists its findings R1 to R18 with the severity, the case
-that failed, the change made to the plan and the test or run that covers the
-finding. The figures in the failing-case column come from the review's own
-short ngspice runs on a 1 LSB cell at the starting sizes, not from runs made
-by this project. A few of them (the CI times of R8 and the model and spectrum
-figures of R7 and R13) are the review's own estimates and computations. When
-you change the part that a finding concerns, the last column tells you what
-to run again. Where it says that a test is not built yet, the named part of
-the work will build it.
+began, and was read again twice as the design grew. The table below lists
+the findings R1 to R31 with the severity, the case that failed, the change
+made to the plan and the test or run that covers the finding. R1 to R13 come
+from the first review, whose failing cases are the review's own short
+ngspice runs on a 1 LSB cell at the starting sizes. R14 comes from a second
+reading of the plan, R15 to R18 from a reviewer who read the plan after the
+SRD was redesigned, and R19 to R31 from the third reading, whose failing
+cases are trials of the DAC's testbenches on its schematic and on an
+RC-extracted stand-in, and a reviewer's reading of the changed plan. The
+failing-case figures come from the reviews' own runs, except those of R14,
+which come from this project's trial in ``doc/trials/srd_fall.md``, and a few
+of them (the CI times of R8 and the model and spectrum figures of R7 and R13)
+are the reviews' own estimates and computations. When you change the part
+that a finding concerns, the last column tells you what to run again. Where
+it says that a test is not built yet, the named part of the work will build
+it.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -96,9 +103,11 @@ the work will build it.
      - The testbenches launch every code 2.5 ns after the falling edge and
        hold it until 2.5 ns after the next falling edge. The datasheet gives
        setup and hold against both clock edges.
-     - Not built yet. The latch testbench ``latch_tr`` (row ``latch_hold``),
-       which measures the hold margin at every corner, comes with the latch.
-       The ``sine`` and ``step`` testbenches come with the assembled DAC.
+     - The ``latch_tr`` row ``latch_hold`` measures the hold margin of the
+       extracted latch at every corner. The ``step`` and ``sine`` testbenches
+       of ``dac8`` launch every code 2.5 ns after a falling clock edge, so it
+       is switched at the next rising edge, and ``step`` prints the latency
+       from that edge.
    * - R5. ``inl_track_lsb`` compared superposition with itself
      - Moderate
      - The model was fed the source currents measured in the same sample
@@ -235,8 +244,9 @@ the work will build it.
      - The SRD is sized for a static current of at most 10 µA at ff_cold.
      - The ``srd_dc`` row ``srd_static_current`` runs on the extracted
        ``srd_1`` and ``srd_32`` at every corner, and takes the larger supply
-       current of the low and the high state. The ``supply_current`` row is
-       not built yet and comes with the assembled DAC.
+       current of the low and the high state. The ``sine`` testbench of
+       ``dac8`` prints ``idd_ma`` (row ``supply_current``), the average
+       current from both supplies with the loads, at every corner.
    * - R13. The ideal SFDR depends on the exact codes
      - Moderate
      - The chosen sine has an ideal SFDR of 60.3 dB, but the figure drops to
@@ -245,9 +255,9 @@ the work will build it.
      - The testbench computes the ideal SFDR with its own spectrum code from
        the codes it actually applies and prints it beside the measured
        figure.
-     - Not built yet. A test of the spectrum code against a two-tone case
-       with an analytic answer, and the ``sfdr_ideal_db`` figure, come with
-       the ``sine`` testbench of the assembled DAC.
+     - The ``sine`` testbench computes ``sfdr_ideal_db`` with the same
+       spectrum code from the 64 codes it applies, and prints it beside
+       ``sfdr_db`` at every corner. SPECTRUM_TEST
    * - R14. The planned SRD is too slow at the slow corners
      - Serious
      - M1's large gate kicks the off-going switch gate to about 2.2 V, and
@@ -321,6 +331,207 @@ the work will build it.
        200 ps at ss_cold. ``tests/test_latch_tr.py`` lists the miss on the
        schematic (72 ps at tt), and ``driver_tr`` row ``driver_cascode_vds``
        stays open.
+
+   * - R19. The extracted DAC does not fit the CI's budget
+     - Serious
+     - On a stand-in of the DAC with each cell replaced by its RC extraction,
+       one 256-code ``.dc`` sweep took 321 CPU s at tt and 759 CPU s at
+       ss_cold, six to nine times the schematic, because the extracted
+       resistors raised the fill-ins of the sparse matrix from 2,600 to
+       57,000. The schematic sweep already needs 377 CPU s at ff_cold, where
+       ngspice falls back to gmin stepping at most codes, and a sine of
+       720 ns took 650 to 710 CPU s a corner on the schematic. The 36
+       linearity runs, six sines and six steps on the extracted DAC add up to
+       about five CPU hours against the two that the CI has.
+     - The linearity bench visits the 17 codes that the figures use instead
+       of all 256, and one full sweep is kept outside the CI. The whole DAC
+       is extracted with capacitance only, and the resistance that moves
+       static linearity is signed off on the RC-extracted ``analog_core`` by
+       the locked row ``core_source_error``. The transient benches run with
+       the cheapest set-up whose figures match a reference run at a 5 ps
+       maximum step.
+     - The ``linearity`` testbench sweeps the 17 codes in one ``.dc`` over a
+       point index. LINEARITY_TEST compares its figures with those of a full
+       256-code sweep at tt in one mismatch sample, and ``make full-sweep``
+       checks superposition over every code outside the CI.
+       ``doc/trials/transient_cost.md`` records the set-ups of ``step`` and
+       ``sine`` against their 5 ps references at tt and ss_cold, and their
+       times on a capacitance-only stand-in of the extracted DAC.
+       ``doc/ci_time.md`` gives the time of every check on two cores. The
+       row ``core_source_error`` is not built yet and comes with
+       ``analog_core``.
+   * - R20. KLU returned a wrong DC sweep without an error
+     - Moderate
+     - The 256-code sweep of the RC-extracted stand-in with ``.option klu``
+       at tt ran 1.4 times faster than without it and reported a DNL of
+       530 LSB, while the same sweep without KLU gave 0.008 LSB. On the
+       schematic KLU gave the same figures as the default solver.
+     - The ``linearity`` bench keeps its separate operating points, which
+       would refuse such a sweep, and every bench that uses KLU is compared
+       once with the same run without it.
+     - The ``linearity`` testbench does not use KLU, and its three separate
+       operating points must lie within 0.25 LSB of the superposed outputs
+       (``op_check_lsb``) in every run, or the run fails. KLU_COVER
+   * - R21. The cascode bias rings with every code change
+     - Moderate
+     - In a sine on the schematic, ``vcas`` swung by ±1.8 mV as the codes
+       changed, against ±0.04 mV with the codes held. Its value at each
+       sample explained 99 % of the level error of the settled codes (0.02
+       to 0.04 LSB off a straight line, against 0.003 LSB in the DC sweep)
+       and set the DAC's own third harmonic at −72 dBc at sf_cold.
+     - ``vcas`` and the unit gate line are decoupled with MOS capacitors in
+       the bias cell, sized to cut the ripple by about ten.
+     - Not fixed yet. The ``sine`` testbench prints ``vcas_ripple_mv`` (row
+       ``vcas_ripple``) and ``distortion_dbc`` at every corner on the
+       schematic, which has no decoupling. VCAS_FIGURES The decoupled bias
+       comes with the bias cell.
+   * - R22. The SFDR row cannot see the DAC below the stimulus's own spurs
+     - Moderate
+     - The applied codes of 7 cycles in 64 samples give an SFDR of 60.35 dB
+       on their own, and the schematic DAC measured 60.2 dB to 60.6 dB at the
+       six corners, with the largest spur always at bin 11, the stimulus's
+       quantisation spur. A DAC whose own distortion rose from −75 dBc to
+       −62 dBc would still read about 60 dB.
+     - The ``sine`` bench also prints ``distortion_dbc``, the largest spur of
+       the record minus the ideal held codes through the output pole, and
+       the datasheet gives both figures.
+     - The ``sine`` testbench prints ``distortion_dbc`` at every corner, and
+       the stretch row ``distortion`` holds it to −80 dBc. DISTORTION_TEST
+   * - R23. The drivers as drawn do not fit the area
+     - Moderate
+     - ``switch_driver_32`` is 58.9 × 23.2 µm (1,364 µm²), of which its latch
+       and two SRDs cover 571 µm². Twelve of them take 16,370 µm², and with
+       the 19 × 19 array at 15,168 µm² these two items alone reach
+       31,500 µm² before the cascodes, switches, trim, bias, rings and
+       wiring, against 40,000 µm² for the bounding box.
+     - The area budget gives the drivers 600 µm² each and the whole DAC
+       35,000 µm², and the digital section is signed off as a cell with its
+       area printed before the top is assembled.
+     - Not built yet. The sign-off's ``digital.area_um2`` and
+       ``analog_core.area_um2`` figures come with the two sections, and the
+       locked ``area`` row of ``dac8`` with its layout.
+   * - R24. The full-scale model of ``driver_tr`` scales the small cell's kicks by 255
+     - Moderate
+     - ``driver_tr`` scales the 1 LSB cell's output current by 255 to model a
+       full-scale step, and so multiplies its clock and data kicks by 255 as
+       well: 1.15 mV at the next falling clock edge against a band of
+       0.625 mV, so ``driver_settling`` reads 17 ns. In the whole DAC the
+       kicks add by each source's real weight.
+     - None to the row, which holds every weight to the same share of the
+       band. Each binary source gets its own scaled driver, whose smaller
+       pull-up couples less of the edges into the small gate. The DAC's
+       ``step`` testbench gives the figure that the specification judges.
+     - The ``step`` testbench prints ``settle_ns`` on the DAC's differential
+       output at every corner (row ``settling``), and the excursions after
+       settling at the next falling clock edge, rising clock edge and data
+       edge. KICK_FIGURES The row ``driver_settling`` stays open until each
+       weight has its own driver.
+   * - R25. The CI does not close once the sine is added
+     - Serious
+     - The last two CI runs took 43.4 and 35.8 minutes on two cores, 27.4 of
+       them in ``dac8``. Cutting the linearity bench to 17 codes saves about
+       16 minutes, but a sine of 650 to 710 CPU s at six corners adds 32 to
+       36 minutes and the step 2 to 5, which brings the CI to 49 to 60
+       minutes on the schematic alone, before the rest of the DAC's
+       sign-off.
+     - The plan gives every part a CPU budget, with 900 CPU s for the six
+       sines, and the chosen transient set-up is measured on an extracted
+       stand-in as well as the schematic before the benches enter the CI.
+     - ``doc/trials/transient_cost.md`` records the set-ups tried and the
+       chosen one, at tt and ss_cold on the schematic and on the stand-in.
+       ``doc/ci_time.md`` gives the time of every check of the CI on two
+       cores against the budget.
+   * - R26. Scaling the small drivers by length makes the 1 LSB source late
+     - Serious
+     - Keeping M2 and M5 at the minimum width and growing their length with
+       the weight gives M2 = 0.42/0.67 µm and M5 = 0.42/3.36 µm at 1 LSB,
+       whose gate loads each latch output with 1.76 µm² against 0.76 µm². On
+       the schematic with ideal tails, the 1 LSB pair crossed 45 ps (rise)
+       and 58 ps (fall) after the 32 LSB pair at tt, later than with the
+       full-size driver (25 ps and 38 ps). With the 1 LSB load the latch's
+       ``q`` rose 56 ps after ``qb`` fell at tt, against −8 ps with the
+       32 LSB load.
+     - Each weight's driver is sized by simulation for the same delay into
+       its whole load: the latch output, its own input, its switch gate, its
+       gate line and the real current cell. ``latch_tr`` runs the latch into
+       the drivers of the smallest and the largest weight.
+     - Not built yet. ``driver_edge_skew`` over every weight,
+       ``latch_output_skew`` at both loads and ``section_gate_skew`` on the
+       drawn sections come with the drivers of each weight and the digital
+       section.
+   * - R27. The section skew row could not see the gate lines or the real loads
+     - Moderate
+     - The gate lines were planned in the top cell, but
+       ``section_gate_skew`` runs on ``digital`` alone with ideal tails. A
+       20 µm metal2 line adds 2 fF to 3 fF, about three times the 1 LSB
+       switch gate, and the full-size 1 LSB driver was early with the real
+       extracted cell but late with an ideal tail.
+     - The gate lines are drawn inside ``digital`` up to its edge and meet
+       ``analog_core`` by abutment, and ``digital_tr`` drives the real
+       cascodes and switches of the RC-extracted cascode and switch row with
+       its bias, each drain bus fed with its source's current and loaded
+       with its bus capacitance.
+     - Not built yet. ``section_gate_skew`` on ``digital_tr`` comes with the
+       digital section.
+   * - R28. The model's tracking row cannot catch a wrong load term
+     - Moderate
+     - At the 200 MΩ limit of the 1 LSB cell the whole load effect on the
+       INL is at most N²/4 · R_L/R_out ≈ 0.04 LSB, so a model with that term
+       doubled or of the wrong sign is off by at most 0.08 LSB and passes the
+       0.25 LSB row.
+     - The bench compares, for every source, the model's predicted shift
+       from supply-held to loaded outputs with the measured one, held to
+       30 % of the measured full-scale shift at tt by the locked row
+       ``model_load_term``.
+     - Not built yet. ``model_load_term`` and a test with the term doubled
+       and with its sign inverted come with the behavioural model.
+   * - R29. Nothing gates the bias decoupling
+     - Moderate
+     - Without any decoupling the schematic DAC gave 60.2 dB to 60.6 dB of
+       SFDR and −72 dBc of its own distortion, which passes the ``sfdr`` row
+       (48 dB) and its stretch (55 dB), so a layout that left the capacitor
+       out would land green.
+     - The locked row ``vcas_ripple`` holds the peak-to-peak ripple of
+       ``vcas`` during the sine to 0.36 mV at every corner, and
+       ``distortion_dbc`` is printed as the stretch row ``distortion`` at
+       −80 dBc. ``vcas`` is routed inside ``analog_core``, whose RC
+       extraction holds the line.
+     - The ``sine`` testbench prints ``vcas_ripple_mv`` and
+       ``distortion_dbc`` at every corner. The row ``vcas_ripple`` stays
+       pending on the schematic, which has no decoupling yet, with its
+       figure in ``signoff/pending``.
+   * - R30. The array's extracted ground mesh stops the DAC's simulation
+     - Serious
+     - Magic's RC extraction of ``unit_array`` holds 140,769 resistors on
+       1,705 nodes, almost all in the ground mesh. A stand-in of the DAC with
+       every drawn cell RC-extracted had not found its operating point at tt
+       after 24 minutes with Sparse, nor after 19 minutes with KLU. With the
+       mesh shorted the same stand-in ran a 256-code sweep in 4 to 6
+       minutes, and shorting the mesh moved the source currents by at most
+       0.0046 LSB.
+     - ``analog_core`` is signed off with its RC extraction by DC benches
+       only (``core_dc``). The whole DAC is extracted with capacitance only.
+       ``digital_tr`` drives the RC-extracted cascode and switch row and
+       bias rather than the whole core.
+     - Not built yet. ``core_source_error`` on ``core_dc`` comes with
+       ``analog_core``. The stand-in of ``doc/trials/transient_cost.md`` is
+       built from capacitance-only extractions for the same reason.
+   * - R31. Capacitance alone hides the clock tree
+     - Serious
+     - On a stand-in with RC in the logic, the extracted clock buffer drove
+       the twelve extracted latches with a 2.0 ns rise at tt and 3.4 ns at
+       ss_cold, against 0.55 ns on the schematic. At ss_cold the differential
+       output then settled in 4.16 ns against 2.92 ns with capacitance only,
+       and ``outp`` alone in 5.56 ns.
+     - The digital section is signed off with its RC extraction.
+       ``digital_tr`` prints the clock's rise at every latch and each
+       latch's output skew, and the locked row ``section_latch_skew`` holds
+       the worst latch to 20 ps. At each review the DAC's step also runs on
+       a stand-in with RC everywhere but the mesh, outside the CI.
+     - Not built yet. ``section_gate_skew`` and ``section_latch_skew`` on
+       ``digital_tr`` come with the digital section. The ``step`` testbench
+       prints ``settle_outp_ns``, the settling of ``outp`` alone, beside the
+       differential figure.
 
 Second review of the plan
 -------------------------
