@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all build netlists signoff check-rings gradients sizing test views clean
+.PHONY: all build netlists signoff check-rings full-sweep gradients sizing test views clean
 
 all: signoff
 
@@ -42,6 +42,11 @@ sizing: $(VENV)/installed
 # Write the gradient figures of every switching sequence
 gradients: $(VENV)/installed
 	$(VENV_PYTHON) -m penvane.primitives.sequences > doc/array_gradients.md
+
+# Sweep every code of dac8 and check superposition over all of them, outside the CI
+CORNER ?= tt
+full-sweep: $(VENV)/installed
+	$(VENV_PYTHON) -m penvane.measure.full_sweep --corner $(CORNER) --out build/full_sweep
 
 signoff: build check-rings
 	@for config in $(CONFIGS); do \

@@ -165,8 +165,8 @@ the work will build it.
        mode once a test shows identical nominal figures in both modes. The
        time of every check is measured at the first sign-off of the DAC and
        kept in ``doc/ci_time.md``.
-     - The ``linearity`` testbench runs its sweep in ngspice's own mode,
-       where it needs about 34 Newton iterations a code against about 275
+     - The ``linearity`` testbench runs its sweep of 17 codes in ngspice's
+       own mode, where it needs 2,282 Newton iterations at tt against 4,079
        under ``ngbehavior=hsa``, and with device bypass.
        ``tests/test_linearity_modes.py`` runs one code of the DAC in both
        modes and requires the output currents to agree within 10 ppm (they

@@ -28,7 +28,7 @@ EPSILON = 1e-3
 CODE_TOLERANCE = 1e-6
 
 # Start-up file of the sweep's own ngspice mode. The sign-off's start-up file sets ngbehavior=hsa,
-# under which the sweep needs about 275 Newton iterations a code instead of 34.
+# under which the 17-code sweep at tt needs 4,079 Newton iterations instead of 2,282.
 OWN_MODE = "set num_threads=1\n"
 
 # Separate operating points and the largest distance allowed from the superposed outputs (LSB)
@@ -37,11 +37,18 @@ OP_LIMIT_LSB = 0.25
 
 
 def unary_bits(size, binary_bits):
-    """Number of thermometer-coded MSBs in a sweep of size points."""
+    """Number of thermometer-coded MSBs of a converter with size codes."""
     bits = max(size, 1).bit_length() - 1
     if size != 1 << bits or bits <= binary_bits:
-        raise MeasureError(f"a sweep of {size} points does not fit {binary_bits} binary bits and a unary part")
+        raise MeasureError(f"{size} codes do not fit {binary_bits} binary bits and a unary part")
     return bits - binary_bits
+
+
+def cumulative_codes(binary_bits=BINARY_BITS, unary=BITS - BINARY_BITS):
+    """Code zero and the codes that turn on one more source (1, 2, 4, 8, 16, 32, 64 ... 224 for dac8)."""
+    codes = [0] + [1 << bit for bit in range(binary_bits)]
+    step = 1 << binary_bits
+    return tuple(codes + [index * step for index in range(1, 1 << unary)])
 
 
 def carry_codes(binary_bits=BINARY_BITS, unary=BITS - BINARY_BITS):
@@ -53,10 +60,22 @@ def carry_codes(binary_bits=BINARY_BITS, unary=BITS - BINARY_BITS):
     return tuple(codes)
 
 
-def checked_sweep(codes, current, size=CODES):
-    """Output current of a sweep that holds every code once, in order, rising at every step."""
+def sweep_codes(binary_bits=BINARY_BITS, unary=BITS - BINARY_BITS):
+    """Codes that the bench visits, in rising order."""
+    # Code 255 is swept only to compare the direct full scale with the superposed one (full_scale_check_lsb).
+    # The endpoint line keeps the superposed value, so the figures equal those of a sweep of every code.
+    full = (1 << (binary_bits + unary)) - 1
+    return tuple(sorted(set(cumulative_codes(binary_bits, unary)) | set(carry_codes(binary_bits, unary)) | {full}))
+
+
+SWEEP_CODES = sweep_codes()
+
+
+def checked_sweep(codes, current, expected=SWEEP_CODES):
+    """Output current at each expected code, from a sweep that holds every one of them once, in order."""
     codes = np.asarray(codes, dtype=float)
     current = np.asarray(current, dtype=float)
+    expected = [int(code) for code in expected]
     if codes.size != current.size:
         raise MeasureError(f"the sweep holds {codes.size} codes but {current.size} currents")
     for label, values in (("code", codes), ("current", current)):
@@ -64,8 +83,6 @@ def checked_sweep(codes, current, size=CODES):
         if bad.any():
             index = int(np.flatnonzero(bad)[0])
             raise MeasureError(f"the {label} is {values[index]} at point {index}")
-    if codes.size != size:
-        raise MeasureError(f"the sweep holds {codes.size} points, not {size}")
 
     # Check the code of every point
     nearest = np.rint(codes)
@@ -73,59 +90,73 @@ def checked_sweep(codes, current, size=CODES):
     if loose.size:
         index = int(loose[0])
         raise MeasureError(f"the code {codes[index]:.9g} at point {index} is not an integer")
-    wrong = np.flatnonzero(nearest != np.arange(size))
-    if wrong.size:
-        index = int(wrong[0])
-        code = int(nearest[index])
-        if code in nearest[:index]:
+    found = [int(code) for code in nearest]
+    for index, code in enumerate(found):
+        if code not in expected:
+            raise MeasureError(f"point {index} holds code {code}, which is not one of the sweep's codes")
+        if code in found[:index]:
             raise MeasureError(f"code {code} appears twice (again at point {index})")
-        if index in nearest[index + 1:]:
+    missing = [code for code in expected if code not in found]
+    if missing:
+        raise MeasureError(f"code {missing[0]} is missing ({len(missing)} of {len(expected)} codes)")
+    for index, (code, wanted) in enumerate(zip(found, expected)):
+        if code != wanted:
             raise MeasureError(f"the codes are out of order at point {index}, which holds code {code}")
-        raise MeasureError(f"code {index} is missing")
 
     # Require the output to rise over the whole sweep, which a swapped output fails. A step that
     # falls is a DNL below -1 LSB and is measured, not refused.
     if not current[-1] > current[0]:
-        raise MeasureError(f"the output does not rise from code 0 to code {size - 1} "
+        raise MeasureError(f"the output does not rise from code {found[0]} to code {found[-1]} "
                            f"({current[0]:.6g} A to {current[-1]:.6g} A)")
-    return current
+    return dict(zip(found, current.tolist()))
 
 
-def source_currents(current, binary_bits=BINARY_BITS):
+def size_of(points):
+    """Number of codes of the converter, from the largest code swept."""
+    if not points:
+        raise MeasureError("the sweep holds no points")
+    return max(points) + 1
+
+
+def level(points, code):
+    if code not in points:
+        raise MeasureError(f"the sweep has no point at code {code}")
+    return points[code]
+
+
+def source_currents(points, binary_bits=BINARY_BITS):
     """Current of every binary (b1 ...) and unary (u1 ...) source, taken at the cumulative codes."""
-    current = np.asarray(current, dtype=float)
-    unary = unary_bits(current.size, binary_bits)
+    unary = unary_bits(size_of(points), binary_bits)
     sources = {}
     for bit in range(binary_bits):
         weight = 1 << bit
-        sources[f"b{weight}"] = float(current[weight] - current[0])
+        sources[f"b{weight}"] = level(points, weight) - level(points, 0)
     step = 1 << binary_bits
     for index in range(1, 1 << unary):
-        sources[f"u{index}"] = float(current[index * step] - current[(index - 1) * step])
+        sources[f"u{index}"] = level(points, index * step) - level(points, (index - 1) * step)
     return sources
 
 
-def superposed(current, binary_bits=BINARY_BITS):
+def superposed(points, binary_bits=BINARY_BITS):
     """Output of every code rebuilt from the offset and the source currents."""
-    current = np.asarray(current, dtype=float)
-    sources = source_currents(current, binary_bits)
-    unary = unary_bits(current.size, binary_bits)
-    codes = np.arange(current.size)
+    sources = source_currents(points, binary_bits)
+    size = size_of(points)
+    unary = unary_bits(size, binary_bits)
+    codes = np.arange(size)
 
     # Add the unary sources in switching order, then the binary bits that are set
     stack = np.cumsum([0.0] + [sources[f"u{index}"] for index in range(1, 1 << unary)])
-    output = current[0] + stack[codes >> binary_bits]
+    output = level(points, 0) + stack[codes >> binary_bits]
     for bit in range(binary_bits):
         output = output + np.where((codes >> bit) & 1, sources[f"b{1 << bit}"], 0.0)
     return output
 
 
-def outputs(current, binary_bits=BINARY_BITS):
+def outputs(points, binary_bits=BINARY_BITS):
     """Superposed outputs with the directly swept values at the major carries."""
-    current = np.asarray(current, dtype=float)
-    output = superposed(current, binary_bits)
-    carries = list(carry_codes(binary_bits, unary_bits(current.size, binary_bits)))
-    output[carries] = current[carries]
+    output = superposed(points, binary_bits)
+    for code in carry_codes(binary_bits, unary_bits(size_of(points), binary_bits)):
+        output[code] = level(points, code)
     return output
 
 
@@ -149,18 +180,34 @@ def inl(output):
     return (output - output[0]) / average_lsb(output) - np.arange(output.size)
 
 
-def static_figures(current, binary_bits=BINARY_BITS):
+def distance_lsb(points, currents, binary_bits=BINARY_BITS):
+    """Largest distance of the given code currents from the superposed outputs (LSB)."""
+    if not currents:
+        raise MeasureError("no currents to compare with the superposed outputs")
+    rebuilt = superposed(points, binary_bits)
+    lsb = average_lsb(outputs(points, binary_bits))
+    distances = []
+    for code, value in currents.items():
+        if not 0 <= code < rebuilt.size:
+            raise MeasureError(f"code {code} lies outside the converter's {rebuilt.size} codes")
+        if not np.isfinite(value):
+            raise MeasureError(f"the current at code {code} is {value}")
+        distances.append(abs(value - rebuilt[code]) / lsb)
+    return float(max(distances))
+
+
+def static_figures(points, binary_bits=BINARY_BITS):
     """Untrimmed linearity, carry error, full scale and offset of one sweep."""
-    current = np.asarray(current, dtype=float)
-    output = outputs(current, binary_bits)
-    rebuilt = superposed(current, binary_bits)
+    output = outputs(points, binary_bits)
     lsb = average_lsb(output)
-    carries = list(carry_codes(binary_bits, unary_bits(current.size, binary_bits)))
+    full = output.size - 1
+    carries = carry_codes(binary_bits, unary_bits(output.size, binary_bits))
     return {"dnl_untrimmed_lsb": float(np.abs(dnl(output)).max()),
             "inl_untrimmed_lsb": float(np.abs(inl(output)).max()),
-            "carry_error_lsb": float(np.abs(current[carries] - rebuilt[carries]).max() / lsb),
+            "carry_error_lsb": distance_lsb(points, {code: level(points, code) for code in carries}, binary_bits),
+            "full_scale_check_lsb": distance_lsb(points, {full: level(points, full)}, binary_bits),
             "full_scale_ua": float(output[-1] - output[0]) * 1e6,
-            "offset_ua": float(current[0]) * 1e6}
+            "offset_ua": float(output[0]) * 1e6}
 
 
 def sum_error_pct(outp, outn):
@@ -170,14 +217,6 @@ def sum_error_pct(outp, outn):
     if not mean > 0:
         raise MeasureError(f"the summed output current averages {mean:.6g} A")
     return float(np.abs(total - mean).max() / mean * 100)
-
-
-def op_check_lsb(current, op_currents, binary_bits=BINARY_BITS):
-    """Largest distance of the separate operating points from the superposed outputs (LSB)."""
-    current = np.asarray(current, dtype=float)
-    rebuilt = superposed(current, binary_bits)
-    lsb = average_lsb(outputs(current, binary_bits))
-    return float(max(abs(value - rebuilt[code]) / lsb for code, value in op_currents.items()))
 
 
 def bit_levels(code, vdd, bits=BITS):
@@ -207,8 +246,25 @@ def op_commands(code, vdd, bits=BITS):
     return lines + ["op", f"write op_{code}.raw {OUTP}"]
 
 
-def deck(header, netlist, vdd):
-    """Testbench of the code sweep and the separate operating points."""
+def code_table(codes, per_line=16):
+    """Behavioural code voltage that takes the value codes[k] at sweep index k."""
+    pairs = [f"{index},{code}" for index, code in enumerate(codes)]
+    rows = [", ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line)]
+    return "\n".join(["bcode code 0 v=pwl(v(index),"] + [f"+ {row}," for row in rows[:-1]] + [f"+ {rows[-1]})"])
+
+
+def deck(header, netlist, vdd, sweeps=((RAW, SWEEP_CODES),)):
+    """Testbench of the code sweeps and the separate operating points.
+
+    Each sweep is a raw file name and the rising codes that it visits. One table holds the codes of
+    every sweep after each other, and each sweep runs over its own range of indices.
+    """
+    table = [int(code) for _, codes in sweeps for code in codes]
+    if not table or table[0] != 0:
+        raise ValueError("the first sweep must start at code 0, which the operating points use")
+    for name, codes in sweeps:
+        if len(codes) < 2 or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+            raise ValueError(f"the codes of {name} must rise")
     pins = " ".join(f"d{bit}" for bit in reversed(range(BITS)))
     lines = [
         "linearity: dac8 code sweep with the latches transparent",
@@ -221,8 +277,9 @@ def deck(header, netlist, vdd):
         f"vclk clk 0 {vdd}",
         f"iref vdda iref {IREF * 1e6:g}u",
         "",
-        "* Code and bits",
-        "vcode code 0 0",
+        "* Sweep index, its code and the bits",
+        "vindex index 0 0",
+        code_table(table),
         *bit_sources(vdd),
         "",
         "* Loads through the ammeters",
@@ -239,12 +296,12 @@ def deck(header, netlist, vdd):
         "",
         ".control",
         "set num_threads=1",
-        f"dc vcode 0 {CODES - 1} 1",
-        f"write {RAW} {OUTP} {OUTN} {CODE}",
-        "",
-        "* Operating points with the code at zero",
-        "alter vcode dc=0",
     ]
+    first = 0
+    for name, codes in sweeps:
+        lines += [f"dc vindex {first} {first + len(codes) - 1} 1", f"write {name} {OUTP} {OUTN} {CODE}"]
+        first += len(codes)
+    lines += ["", "* Operating points with the code at zero", "alter vindex dc=0"]
     for code in OP_CODES:
         lines += op_commands(code, vdd)
     lines += [".endc", ".end", ""]
@@ -259,19 +316,38 @@ def check_log(log):
             raise ngspice.SimulationError(f"ngspice: {line.strip()}")
 
 
+def simulate(text, folder, name="linearity"):
+    """Run a deck in the bench's own ngspice mode and return its log."""
+    # Run without a time limit, because the sign-off bounds the whole run
+    folder = Path(folder)
+    startup = folder / "own_mode"
+    startup.mkdir(parents=True, exist_ok=True)
+    (startup / ".spiceinit").write_text(OWN_MODE)
+    log = ngspice.run(text, folder, name, timeout=None, environment={"SPICE_USERINIT_DIR": str(startup)})
+    check_log(log)
+    return log
+
+
+def read_sweep(path, expected=SWEEP_CODES):
+    """Checked outp and outn currents of one sweep, each keyed by code."""
+    traces = read_traces(path, [CODE, OUTP, OUTN])
+    outp = checked_sweep(traces[CODE], traces[OUTP], expected)
+    outn = dict(zip(outp, np.asarray(traces[OUTN], dtype=float).tolist()))
+    return outp, outn
+
+
 def bench_figures(folder):
     """Every figure of the bench from the raw files of one run."""
     folder = Path(folder)
-    traces = read_traces(folder / RAW, [CODE, OUTP, OUTN])
-    outp = checked_sweep(traces[CODE], traces[OUTP])
+    outp, outn = read_sweep(folder / RAW)
     figures = static_figures(outp)
 
     # Compare the complementary output and the separate operating points
-    figures["outn_sum_error_pct"] = sum_error_pct(outp, traces[OUTN])
+    figures["outn_sum_error_pct"] = sum_error_pct(list(outp.values()), list(outn.values()))
     op_currents = {}
     for code in OP_CODES:
         op_currents[code] = float(read_traces(folder / f"op_{code}.raw", [OUTP])[OUTP][0])
-    figures["op_check_lsb"] = op_check_lsb(outp, op_currents)
+    figures["op_check_lsb"] = distance_lsb(outp, op_currents)
     return figures
 
 
@@ -299,14 +375,8 @@ def main():
         print(f"linearity: {error}", file=sys.stderr)
         return 2
 
-    # Run the sweep in ngspice's own mode, without a time limit, because the sign-off bounds the whole run
-    startup = folder / "own_mode"
-    startup.mkdir(exist_ok=True)
-    (startup / ".spiceinit").write_text(OWN_MODE)
     try:
-        log = ngspice.run(deck(header, netlist, vdd), folder, "linearity", timeout=None,
-                          environment={"SPICE_USERINIT_DIR": str(startup)})
-        check_log(log)
+        simulate(deck(header, netlist, vdd), folder)
         figures = bench_figures(folder)
     except (MeasureError, ngspice.SimulationError) as error:
         print(f"linearity: {error}", file=sys.stderr)

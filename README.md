@@ -13,6 +13,8 @@ You need two commands on a fresh machine:
 
 `make sizing` runs the four sizing procedures and writes their reports to `doc/sizing/`. `make check-rings` runs the ring-continuity check on every built layout, and `make signoff` runs it before the sign-off. `make gradients` writes the gradient figures of every switching sequence to `doc/array_gradients.md`.
 
+`make full-sweep` runs the `linearity` testbench's 17 codes and then all 256 codes of `dac8` in one ngspice process at tt (`make full-sweep CORNER=ff_cold` for another corner), writes the run to `build/full_sweep/`, and prints the untrimmed figures of both sweeps and the largest difference between the direct and the superposed output over all 256 codes, in LSB. It fails if that difference exceeds the 0.1 LSB of `carry_consistency`. The CI does not run it.
+
 `make views` copies the freshly written netlists over the committed ones in `views/spice/`. The sign-off compares the two, so run it after you change a parameter set.
 
 ## Tools
@@ -190,7 +192,7 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `latch_tr` | `hold_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. The bench also prints the skew between `q` and `qb`, the delay from the rising clock edge to each output, and the droop of the storage nodes over a 5 ns low clock phase. `benches/make_latch_tr.py` writes the deck |
 | `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | Each switch driver, clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA, feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worse edge and weight. `gate_peak_v` is the highest switch gate voltage, `cascode_vds_min_v` the lowest voltage across the output cascode through the edges, and `edge_skew_ps` the difference of the 50 % crossing times of the two weights |
 | `decoder_tr` | `delay_ns`, `table_errors` | The code steps through 57 codes, 2 ns each, so that each of the 56 transitions between two codes happens once, with 50 ps input edges. Every decoder output and every binary-path output drives the data input of an extracted latch held transparent. `delay_ns` is the time from the first input's 50 % crossing to the last 50 % crossing of any output, the slowest transition. `table_errors` counts the outputs that do not read as the table's value (above 90 % or below 10 % of the supply) before the next edge. The five binary inputs follow `c`, and the bench also prints `binary_delay_ns` and `path_skew_ns`, the largest difference between a decoder delay and a binary-path delay. `benches/make_decoder_tr.py` writes the deck |
-| `linearity` | `dnl_untrimmed_lsb`, `inl_untrimmed_lsb`, `carry_error_lsb` | A command testbench (`python -m penvane.measure.linearity`) run once for each corner and mismatch sample. With the clock held high, so that the latches are transparent, one `.dc` sweeps a code voltage from 0 to 255, and behavioural sources make the eight data bits from it. Each output runs through a 0 V ammeter and 500 Ω to `vdda`. The twelve source currents are taken at the cumulative codes 0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192 and 224, the 256 outputs are built from them by superposition, and the direct values are used at the major-carry codes 31, 32, 63, 64, 127 and 128. DNL and INL use the endpoint line in units of the average LSB, and `carry_error_lsb` is the largest difference between the direct and the superposed outputs at the six carry codes. Three separate operating points (codes 37, 128 and 201) must lie within 0.25 LSB of the superposed outputs, or the run fails. The sweep runs in ngspice's own mode, because under `ngbehavior=hsa` it needs about 275 Newton iterations a code instead of 34. `tests/test_linearity_modes.py` shows that both modes give the same output currents within 10 ppm at one code |
+| `linearity` | `dnl_untrimmed_lsb`, `inl_untrimmed_lsb`, `carry_error_lsb` | A command testbench (`python -m penvane.measure.linearity`) run once for each corner and mismatch sample. With the clock held high, so that the latches are transparent, one `.dc` sweeps a point index from 0 to 16. A behavioural source takes the code of each point from a table, and further behavioural sources make the eight data bits from the code. The sweep visits the 17 codes that the figures use in rising order, so that each point starts from the last: the cumulative codes 0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192 and 224, the carry codes 31, 63 and 127, and 255. Each output runs through a 0 V ammeter and 500 Ω to `vdda`. The twelve source currents are taken at the cumulative codes, the 256 outputs are built from them by superposition, and the direct values are used at the major-carry codes 31, 32, 63, 64, 127 and 128. DNL and INL use the endpoint line in units of the average LSB, and `carry_error_lsb` is the largest difference between the direct and the superposed outputs at the six carry codes. The endpoint line keeps the superposed full scale, so the figures equal those that the same method gives on a sweep of every code, and the direct output at code 255 is compared with it in `full_scale_check_lsb`. Three separate operating points (codes 37, 128 and 201) must lie within 0.25 LSB of the superposed outputs, or the run fails. The sweep runs in ngspice's own mode, because under `ngbehavior=hsa` the sweep at tt needs 4,079 Newton iterations instead of 2,282, and falls back to gmin stepping 16 times instead of 4. `tests/test_linearity_modes.py` shows that both modes give the same output currents within 10 ppm at one code, and `tests/test_linearity.py` that the 17-code figures of one mismatch sample at tt agree with those of a 256-code sweep within 0.001 LSB |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.
