@@ -117,7 +117,7 @@ it.
        samples.
      - The model takes the source currents measured with both outputs at the
        supply, adds its own output-resistance and load terms, and is
-       compared with the full 256-code sweep under the 500 Ω loads. Its own
+       compared with the INL measured under the 500 Ω loads. Its own
        mismatch draw is also compared statistically with the
        transistor-level Monte Carlo.
      - Not built yet. The rows ``model_tracking`` and ``model_tracking_mc``
@@ -351,7 +351,9 @@ it.
        the cheapest set-up whose figures match a reference run at a 5 ps
        maximum step.
      - The ``linearity`` testbench sweeps the 17 codes in one ``.dc`` over a
-       point index. LINEARITY_TEST compares its figures with those of a full
+       point index.
+       ``tests/test_linearity.py::test_seventeen_codes_match_every_code``
+       compares its figures with those of a full
        256-code sweep at tt in one mismatch sample, and ``make full-sweep``
        checks superposition over every code outside the CI.
        ``doc/trials/transient_cost.md`` records the set-ups of ``step`` and
