@@ -60,7 +60,7 @@ def between(moments, values, index, level):
     return float(moments[index] + share * (moments[index + 1] - moments[index]))
 
 
-def settling(time, model, edge, name):
+def settling(time, model, edge, name, band=BAND_V):
     """Band exit and settling time of one edge, with the old and new values (s, V)."""
     before, start, end, _ = edge
     old = value_at(time, model, before, name)
@@ -69,24 +69,24 @@ def settling(time, model, edge, name):
     where = f"between {ns(start)} and {ns(end)}"
 
     # Find where the output leaves the band around its old value
-    away = np.flatnonzero(np.abs(values - old) > BAND_V)
+    away = np.flatnonzero(np.abs(values - old) > band)
     if away.size == 0:
         raise MeasureError(f"{name} never leaves 0.5 LSB of its old value of {old:.4g} V {where}")
-    if abs(new - old) <= 2 * BAND_V:
+    if abs(new - old) <= 2 * band:
         raise MeasureError(f"{name} leaves its old value of {old:.4g} V but ends within 1 LSB of it "
                            f"at {ns(end)}")
     first = int(away[0])
     if first == 0:
         leave = start
     else:
-        leave = between(moments, values, first - 1, old + np.copysign(BAND_V, values[first] - old))
+        leave = between(moments, values, first - 1, old + np.copysign(band, values[first] - old))
 
     # Find the last moment outside the band around the new value
-    outside = np.flatnonzero(np.abs(values - new) > BAND_V)
+    outside = np.flatnonzero(np.abs(values - new) > band)
     if outside.size == 0:
         raise MeasureError(f"{name} is already within 0.5 LSB of its new value of {new:.4g} V at {ns(start)}")
     last = int(outside[-1])
-    settled = between(moments, values, last, new + np.copysign(BAND_V, values[last] - new))
+    settled = between(moments, values, last, new + np.copysign(band, values[last] - new))
     if settled > moments[-1] - SETTLED_HOLD:
         raise MeasureError(f"{name} never settles: it is still more than 0.5 LSB from {new:.4g} V "
                            f"at {ns(settled)}, within {ns(SETTLED_HOLD)} of the window end at {ns(end)}")
