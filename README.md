@@ -191,6 +191,7 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | Each switch driver, clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA, feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worse edge and weight. `gate_peak_v` is the highest switch gate voltage, `cascode_vds_min_v` the lowest voltage across the output cascode through the edges, and `edge_skew_ps` the difference of the 50 % crossing times of the two weights |
 | `decoder_tr` | `delay_ns`, `table_errors` | The code steps through 57 codes, 2 ns each, so that each of the 56 transitions between two codes happens once, with 50 ps input edges. Every decoder output and every binary-path output drives the data input of an extracted latch held transparent. `delay_ns` is the time from the first input's 50 % crossing to the last 50 % crossing of any output, the slowest transition. `table_errors` counts the outputs that do not read as the table's value (above 90 % or below 10 % of the supply) before the next edge. The five binary inputs follow `c`, and the bench also prints `binary_delay_ns` and `path_skew_ns`, the largest difference between a decoder delay and a binary-path delay. `benches/make_decoder_tr.py` writes the deck |
 | `linearity` | `dnl_untrimmed_lsb`, `inl_untrimmed_lsb`, `carry_error_lsb` | A command testbench (`python -m penvane.measure.linearity`) run once for each corner and mismatch sample. With the clock held high, so that the latches are transparent, one `.dc` sweeps a code voltage from 0 to 255, and behavioural sources make the eight data bits from it. Each output runs through a 0 V ammeter and 500 Ω to `vdda`. The twelve source currents are taken at the cumulative codes 0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192 and 224, the 256 outputs are built from them by superposition, and the direct values are used at the major-carry codes 31, 32, 63, 64, 127 and 128. DNL and INL use the endpoint line in units of the average LSB, and `carry_error_lsb` is the largest difference between the direct and the superposed outputs at the six carry codes. Three separate operating points (codes 37, 128 and 201) must lie within 0.25 LSB of the superposed outputs, or the run fails. The sweep runs in ngspice's own mode, because under `ngbehavior=hsa` it needs about 275 Newton iterations a code instead of 34. `tests/test_linearity_modes.py` shows that both modes give the same output currents within 10 ppm at one code |
+| `sine` | `sfdr_db`, `sfdr_ideal_db`, `distortion_dbc`, `vcas_ripple_mv`, `idd_ma` | The clock runs at 100 MHz, high first, and each of the 64 codes of 7 sine cycles (round(127.5 + 124.4 sin(2π · 7n/64 + 0.0172))) is launched 2.5 ns after a falling edge. The run starts from the operating point of its first code, with one settling clock, and each output has 500 Ω to `vdda` and 1 pF to ground. The differential output is interpolated at 32 points a clock over the 64 clocks, and `sfdr_db` is taken over bins 1 to 32 with a rectangular window. `sfdr_ideal_db` is the same figure of the applied codes (60.35 dB). `distortion_dbc` is the largest spur of the record less the held codes through one pole, whose delay, pole, gain and offset are fitted by least squares and printed, against the record's fundamental. `vcas_ripple_mv` is the peak-to-peak of `vcas` over the 64 clocks, `vcas_settled_ripple_mv` the same at the end of each clock, and `idd_ma` the time average of the current from both supplies, loads included. `benches/make_sine.py` writes the deck, and `doc/trials/transient_cost.md` explains its transient set-up |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.
