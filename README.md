@@ -194,6 +194,7 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `decoder_tr` | `delay_ns`, `table_errors` | The code steps through 57 codes, 2 ns each, so that each of the 56 transitions between two codes happens once, with 50 ps input edges. Every decoder output and every binary-path output drives the data input of an extracted latch held transparent. `delay_ns` is the time from the first input's 50 % crossing to the last 50 % crossing of any output, the slowest transition. `table_errors` counts the outputs that do not read as the table's value (above 90 % or below 10 % of the supply) before the next edge. The five binary inputs follow `c`, and the bench also prints `binary_delay_ns` and `path_skew_ns`, the largest difference between a decoder delay and a binary-path delay. `benches/make_decoder_tr.py` writes the deck |
 | `linearity` | `dnl_untrimmed_lsb`, `inl_untrimmed_lsb`, `carry_error_lsb` | A command testbench (`python -m penvane.measure.linearity`) run once for each corner and mismatch sample. With the clock held high, so that the latches are transparent, one `.dc` sweeps a point index from 0 to 16. A behavioural source takes the code of each point from a table, and further behavioural sources make the eight data bits from the code. The sweep visits the 17 codes that the figures use in rising order, so that each point starts from the last: the cumulative codes 0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192 and 224, the carry codes 31, 63 and 127, and 255. Each output runs through a 0 V ammeter and 500 Ω to `vdda`. The twelve source currents are taken at the cumulative codes, the 256 outputs are built from them by superposition, and the direct values are used at the major-carry codes 31, 32, 63, 64, 127 and 128. DNL and INL use the endpoint line in units of the average LSB, and `carry_error_lsb` is the largest difference between the direct and the superposed outputs at the six carry codes. The endpoint line keeps the superposed full scale, so the figures equal those that the same method gives on a sweep of every code, and the direct output at code 255 is compared with it in `full_scale_check_lsb`. Three separate operating points (codes 37, 128 and 201) must lie within 0.25 LSB of the superposed outputs, or the run fails. The sweep runs in ngspice's own mode, because under `ngbehavior=hsa` the sweep at tt needs 4,079 Newton iterations instead of 2,282, and falls back to gmin stepping 16 times instead of 4. `tests/test_linearity_modes.py` shows that both modes give the same output currents within 10 ppm at one code, and `tests/test_linearity.py` that the 17-code figures of one mismatch sample at tt agree with those of a 256-code sweep within 0.001 LSB |
 | `sine` | `sfdr_db`, `sfdr_ideal_db`, `distortion_dbc`, `vcas_ripple_mv`, `idd_ma` | The clock runs at 100 MHz, high first, and each of the 64 codes of 7 sine cycles (round(127.5 + 124.4 sin(2π · 7n/64 + 0.0172))) is launched 2.5 ns after a falling edge. The run starts from the operating point of its first code, with one settling clock, and each output has 500 Ω to `vdda` and 1 pF to ground. The differential output is interpolated at 32 points a clock over the 64 clocks, and `sfdr_db` is taken over bins 1 to 32 with a rectangular window. `sfdr_ideal_db` is the same figure of the applied codes (60.35 dB). `distortion_dbc` is the largest spur of the record less the held codes through one pole, whose delay, pole, gain and offset are fitted by least squares and printed, against the record's fundamental. `vcas_ripple_mv` is the peak-to-peak of `vcas` over the 64 clocks, `vcas_settled_ripple_mv` the same at the end of each clock, and `idd_ma` the time average of the current from both supplies, loads included. `benches/make_sine.py` writes the deck, and `doc/trials/transient_cost.md` explains its transient set-up |
+| `step` | `settle_ns`, `latency_ns` | The clock runs at 100 MHz, high first. Code 255 is launched at 7.5 ns, 2.5 ns after a falling edge, and taken at the 10 ns rising edge, and code 0 is launched at 17.5 ns and taken at 20 ns. The run starts from the operating point of code 0 and ends at 32 ns, and each output has 500 Ω to `vdda` and 1 pF to ground. `settle_ns` is taken on `outp` − `outn` (0.5 LSB is 1.25 mV) from the moment it leaves 0.5 LSB of its old value to the last moment it is more than 0.5 LSB from its new value before the next rising edge, the worse of the two edges. `latency_ns` runs from the rising clock edge to the 50 % point of the differential output. The bench also prints `settle_outp_ns`, the same settling on `outp` alone (0.625 mV band), and the largest excursion of the settled output in the 2 ns after the next falling clock edge, data edge and rising clock edge (`kick_fall_mv`, `kick_data_mv`, `kick_rise_mv`). `doc/trials/transient_cost.md` explains its transient set-up |
 | `switch_mc` | `skew_ps` | Gate ramps of 150 ps between 0.9 V and the supply, in opposite directions, crossing at 1.075 ns. The figure is the time at which the two output currents are equal, less the gate crossing time, over 30 mismatch samples |
 
 The post scripts in `penvane/measure/` read the raw files that each deck writes with spicelib, and fail on a missing file, a missing trace, a value that is not finite or a current of the wrong sign.

@@ -128,14 +128,126 @@ The ripple of the cascode bias has two parts. At every code change the switching
 
 ## Step
 
-The step trial is recorded by its own script, `doc/trials/step_cost.py`.
+The `step` bench (`benches/step.sp`, post script `python3 -m penvane.measure.step`) switches the DAC from code 0 to 255 at the 10 ns clock edge and back at 20 ns, starting from the operating point of code 0, with the same clock, launch times and loads as the sine. Gear with a maximum step of 50 ps, KLU, a 32 ns run and three saved traces (`v(outp)`, `v(outn)`, `v(clk)`) keep `settle_ns` within 0.013 ns and `latency_ns` within 0.010 ns of the reference at all six corners. The tolerance is 0.05 ns, and a corner costs about 2,000 Newton iterations.
+
+The figures come from `doc/trials/step_cost.py` on commit 7b3cc62, run on `views/spice/dac8.spice` in the sign-off's ngspice mode (`ngbehavior=hsa`), two ngspice processes at a time on a machine shared with other jobs. The reference uses the trapezoidal method at a 5 ps maximum step for 40 ns and saves every node. Every other set-up runs for 32 ns and saves three traces unless its name says otherwise (`_all` saves every node, `_40n` runs for 40 ns). CPU s is the user and system time of the ngspice process, and the iterations are the transient Newton iterations from `rusage all`. Two runs of the same reference deck took 98 and 121 CPU s, so compare set-ups by their iterations.
+
+| Set-up | tt `settle_ns` | tt `latency_ns` | tt CPU s | tt iterations | ss_cold `settle_ns` | ss_cold `latency_ns` | ss_cold CPU s | ss_cold iterations |
+|---|---|---|---|---|---|---|---|---|
+| Reference, trapezoidal 5 ps | 3.3995 | 1.0542 | 111.9 | 19,421 | 3.5008 | 1.4785 | 100.9 | 18,840 |
+| Trapezoidal 10 ps | 3.3997 | 1.0542 | 43.6 | 8,859 | 3.5009 | 1.4781 | 44.0 | 8,140 |
+| Trapezoidal 20 ps | 3.4005 | 1.0546 | 22.4 | 4,797 | 3.5012 | 1.4772 | 26.2 | 4,482 |
+| Trapezoidal 30 ps | 3.3990 | 1.0524 | 24.6 | 3,549 | 3.5009 | 1.4763 | 26.5 | 3,462 |
+| Trapezoidal 50 ps | 3.4056 | 1.0578 | 19.0 | 2,287 | 3.5018 | 1.4778 | 15.2 | 2,292 |
+| Trapezoidal 100 ps | 3.4263 | 1.0481 | 12.9 | 1,413 | 3.5351 | 1.4932 | 13.5 | 1,439 |
+| Trapezoidal 200 ps | 3.4299 | 1.0124 | 11.0 | 1,029 | 3.4969 | 1.4797 | 9.4 | 1,020 |
+| Trapezoidal 200 ps, trtol=1 | 3.3895 | 1.0604 | 13.8 | 1,381 | 3.4934 | 1.4873 | 15.6 | 1,433 |
+| Gear 20 ps | 3.4010 | 1.0545 | 20.9 | 4,069 | 3.4999 | 1.4759 | 28.1 | 4,118 |
+| Gear 30 ps | 3.4008 | 1.0540 | 21.0 | 2,898 | 3.4992 | 1.4761 | 23.1 | 2,928 |
+| Gear 50 ps | 3.4077 | 1.0540 | 16.5 | 2,004 | 3.4995 | 1.4787 | 18.8 | 2,020 |
+| Gear 70 ps | 3.3993 | 1.0550 | 15.5 | 1,607 | 3.4988 | 1.4789 | 19.2 | 1,629 |
+| Gear 100 ps | 3.4050 | 1.0560 | 16.4 | 1,329 | 3.4540 | 1.4695 | 18.0 | 1,377 |
+| Gear 200 ps, trtol=1 | 3.2264 | 1.0549 | 18.0 | 1,662 | 3.3276 | 1.4740 | 18.0 | 1,720 |
+| Gear 50 ps, reltol=2e-3 | 3.4077 | 1.0630 | 17.8 | 1,910 | 3.4988 | 1.4818 | 18.2 | 1,947 |
+| Gear 50 ps, `_all` | 3.4077 | 1.0540 | 18.3 | 2,004 | 3.4995 | 1.4787 | 21.1 | 2,020 |
+| Gear 50 ps, `_40n` | 3.4077 | 1.0540 | 20.0 | 2,380 | 3.4995 | 1.4787 | 18.7 | 2,397 |
+| Gear 50 ps, KLU (chosen) | 3.4077 | 1.0540 | 10.4 | 2,004 | 3.4995 | 1.4787 | 12.6 | 2,020 |
+| Gear 70 ps, KLU | 3.3993 | 1.0550 | 11.5 | 1,607 | 3.4988 | 1.4789 | 13.8 | 1,629 |
+
+The maximum step sets the cost. Up to 50 ps the number of time points is close to the run length divided by the step, at 2.4 to 2.9 Newton iterations a point.
+
+The trapezoidal method holds the tolerance at tt and ss_cold up to 200 ps, but at 100 ps and 200 ps it moves `settle_ns` by up to 0.034 ns and `latency_ns` by up to 0.042 ns, and at 50 ps it moves `settle_ns` by 0.024 ns at ff_cold and fs_hot (table below). Gear stays within 0.008 ns at 50 ps and 0.002 ns at 70 ps, but is 0.047 ns off at 100 ps at ss_cold, and its error does not shrink steadily with the step. 50 ps is kept rather than 70 ps, which would save a fifth of the iterations but lies closer to the 100 ps step that nearly failed. Gear with trtol=1 at 200 ps is 0.173 ns off at both corners. The default reltol is kept, because reltol=2e-3 saves only 4 % to 5 % of the iterations and moves `latency_ns` by 0.009 ns. Saving every node gives the same figures and iterations for 1.8 to 2.3 CPU s more. A 40 ns run needs 19 % more iterations for the same figures, and 32 ns is the shortest run that holds the 2 ns kick window after the rising clock edge at 30 ns.
+
+With KLU the figures agree with the default solver to four decimals at tt and ss_cold, with the same iteration counts and about 6 CPU s less. `tests/test_step.py` runs the bench at tt with and without KLU and requires the same figures, because KLU has returned a wrong sweep without an error on an extracted netlist before (R20).
+
+The reference and three set-ups were also run at the other four corners. Each cell gives the difference in `settle_ns` and in `latency_ns` from the reference, in ns.
+
+| Set-up | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|
+| Reference `settle_ns`, `latency_ns` | 3.4283, 1.2498 | 3.3932, 0.9372 | 3.4606, 1.3565 | 3.3729, 0.9525 |
+| Trapezoidal 20 ps | +0.0010, −0.0002 | +0.0007, −0.0009 | +0.0001, −0.0004 | +0.0046, +0.0006 |
+| Trapezoidal 50 ps | +0.0055, +0.0032 | +0.0237, +0.0122 | −0.0032, +0.0007 | +0.0243, +0.0058 |
+| Gear 50 ps, KLU (chosen) | +0.0100, +0.0095 | +0.0023, −0.0101 | −0.0001, +0.0022 | +0.0130, +0.0031 |
+| Gear 70 ps, KLU | +0.0052, +0.0122 | +0.0037, −0.0164 | −0.0127, −0.0051 | +0.0142, +0.0007 |
+
+The chosen set-up needed 1,974 to 1,994 iterations at these four corners. It was then run once at each corner with `signoff sim` on the schematic, one run at a time, with the same `step` entry as `signoff/dac8.toml`. CPU s is the whole command, post script included, measured with `/usr/bin/time`. The six runs took 92 CPU s against the 300 CPU s of the plan.
+
+| Corner | `settle_ns` | `latency_ns` | `settle_outp_ns` | `kick_fall_mv` | `kick_rise_mv` | `kick_data_mv` | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 3.4077 | 1.0540 | 3.5276 | 0.192 | 0.0076 | 0.0039 | 13.0 |
+| ss_hot | 3.4383 | 1.2593 | 3.6342 | 0.283 | 0.0090 | 0.0055 | 15.4 |
+| ss_cold | 3.4995 | 1.4787 | 3.6162 | 0.441 | 0.0064 | 0.0222 | 15.6 |
+| ff_cold | 3.3955 | 0.9272 | 3.4408 | 0.159 | 0.0060 | 0.0018 | 16.9 |
+| sf_cold | 3.4605 | 1.3587 | 3.4230 | 0.363 | 0.0059 | 0.0221 | 14.7 |
+| fs_hot | 3.3859 | 0.9557 | 3.6282 | 0.166 | 0.0104 | 0.0035 | 16.6 |
+
+`kick_fall_mv` equals `tail_fall_mv` at every corner, so what it shows is the settling left over at the falling edge 5 ns after each step, not a kick from that edge. The kicks at the rising clock edge and the data edge stay below 0.025 mV, far inside the 1.25 mV band.
+
+## Extracted stand-in
+
+The DAC has no layout yet, so its transient cost on an extracted netlist is measured on a stand-in. The stand-in is the committed `dac8` netlist with each drawn cell replaced by its capacitance-only extraction from `signoff extract`. Extracted this way, the array's ground mesh becomes the single node `vss`, as it will in the sign-off's capacitance-only extraction of the whole DAC. The mesh's resistance is left out because no DAC-sized run can carry it (R30).
+
+| Part of `dac8` | In the stand-in |
+|---|---|
+| `unit_array`, `switch_pair`, `switch_pair_32`, `switch_driver_1`, `switch_driver_32`, `decoder`, `binary_buffer`, `clock_buffer` | Magic's capacitance-only extraction |
+| `switch_pair_2`, `switch_pair_4`, `switch_pair_8`, `switch_pair_16` | Schematic, because they are not drawn |
+| Top level: the reference cascodes, the bias unit, the p-channel mirror, the replica stack and the unit cascodes of every source | Schematic |
+
+The stand-in holds no wiring between cells. The output lines, the clock tree from `clock_buffer` to the twelve latches, the code lines and the drain buses from the array to the cascodes are not drawn yet, so its figures understate both the load and the cost of the finished DAC.
+
+You build and run it from the project's root:
+
+```
+make build
+.venv/bin/python doc/trials/standin.py cells
+signoff extract build/standin/cells_c.toml unit_array switch_pair_32 switch_pair switch_driver_32 switch_driver_1 decoder binary_buffer clock_buffer
+.venv/bin/python doc/trials/standin.py build
+signoff sim build/standin/standin.toml sine --corner tt -j 1 --out DIR
+```
+
+`cells` writes a copy of `signoff/cells.toml` with `parasitics = "c"`. `build` writes `build/standin/dac8.spice`, the trial decks `standin_op`, `standin_step` and `standin_sine` in `build/standin/benches/`, and two copies of `signoff/dac8.toml` that list those decks beside the project's own benches. The copy `standin.toml` points `schematic` at the stand-in, and `schematic.toml` at the committed netlist. The script refuses an extraction that holds a resistor, whose ports differ from the schematic's or whose device count differs from its schematic cell's, and a device outside the model bins of the kit under `$PDK_ROOT`.
+
+### Checks at tt
+
+Both netlists hold 1,070 devices, and the count agrees cell by cell. The stand-in adds 614 capacitor lines, which become 1,454 capacitors once flattened. It keeps the schematic's 4,408 circuit equations and raises the matrix's non-zeros from 23,768 to 25,970. The netlist that `signoff sim build/standin/standin.toml` hands to ngspice holds those 614 capacitor lines, so the sign-off really simulates the stand-in.
+
+The operating points come from `signoff sim build/standin/standin.toml standin_op --corner tt`. The deck holds each code with the clock high, puts 500 Ω to `vdda` on each output and sinks 10 µA into `iref`.
+
+| Code | `outp` (µA) | Code × 2.5 µA | Error |
+|---|---|---|---|
+| 0 | 0.00013 | 0 | |
+| 1 | 2.5019 | 2.5 | +0.08 % |
+| 37 | 92.602 | 92.5 | +0.11 % |
+| 128 | 320.34 | 320 | +0.11 % |
+| 201 | 503.01 | 502.5 | +0.10 % |
+| 255 | 638.12 | 637.5 | +0.10 % |
+
+The schematic gives the same currents to five digits, as it should, because capacitance does not enter an operating point.
+
+### The benches on the stand-in
+
+The committed `step` and `sine` benches ran once at tt and ss_cold on the stand-in with `signoff sim build/standin/standin.toml BENCH --corner NAME -j 1`, two runs at a time. CPU s is the whole command, post script included, from `/usr/bin/time`. The schematic's times are those of the six-corner runs above, taken under a different load of the shared machine, so the ratio is good to about ±25 %.
+
+| Bench | Corner | Stand-in CPU s | Schematic CPU s | `settle_ns` or `sfdr_db` | `latency_ns` or `distortion_dbc` | Other figures |
+|---|---|---|---|---|---|---|
+| `step` | tt | 18.2 | 13.0 | 3.83 ns | 2.30 ns | `settle_outp_ns` 3.97 ns, `kick_fall_mv` 2.67 mV |
+| `step` | ss_cold | 19.5 | 15.6 | 3.64 ns | 3.81 ns | `settle_outp_ns` 4.82 ns, `kick_fall_mv` 21.7 mV |
+| `sine` | tt | 113.4 | 133 | 60.46 dB | −70.0 dBc | `idd_ma` 0.753, `vcas_ripple_mv` 20.7, fitted delay 1.90 ns |
+| `sine` | ss_cold | 120.4 | 118 | 57.82 dB | −57.8 dBc | `idd_ma` 0.742, `vcas_ripple_mv` 59.5, fitted delay 3.37 ns |
+
+The stand-in costs about what the schematic does. The sine fits the plan's 150 CPU s a corner and the step its 50 CPU s, with the margin of the sine only about 20 %.
+
+The figures move more than the cost. The clock-to-output latency rises from 1.05 ns to 2.30 ns at tt and from 1.48 ns to 3.81 ns at ss_cold, because `clock_buffer`, two reference inverters, now drives the extracted clock inputs of the twelve latches. At ss_cold the differential output is still 21.7 mV from its settled value at the next falling clock edge, `outp` alone settles in 4.82 ns, and the DAC's own distortion rises from −71.6 dBc to −57.8 dBc, which takes the SFDR from 60.5 dB to 57.8 dB. This is the hazard of R31 in a milder form, and the clock buffer and tree of the digital section must be sized on its extraction. `settle_ns` still meets its 5 ns row on the stand-in, because it is taken from the band exit.
+
+An earlier run of the trial decks that `standin.py` writes (a 30 ns step at a 20 ps maximum step with the default solver, and the sine set-up above) gave the stand-in 1.25 to 1.41 times the schematic's time for the step and 0.97 to 1.07 times for the sine, with the same or fewer Newton iterations. KLU was not compared with the default solver on the stand-in, and only tt and ss_cold were run.
 
 ## Running the trial
 
-Run the script from the repository root with the project's environment. It runs every set-up at tt and ss_cold, two at a time, and prints the table above.
+Run the scripts from the repository root with the project's environment. Each runs every set-up of its bench at tt and ss_cold, two at a time, and prints its table above.
 
 ```
 .venv/bin/python doc/trials/sine_cost.py --runs build/trials/sine
+.venv/bin/python doc/trials/step_cost.py --out build/trials/step
 ```
 
 The decks take the models from `$PDK_ROOT` through `Kit().header`, with the resistor and capacitor corners and the supply of each corner from `signoff/dac8.limits.toml`, and ngspice runs with `set num_threads=1`. A run whose folder already holds its results is not repeated, so you can add a set-up and run the script again. `--setups` and `--corners` take comma-separated names. The two reference runs take about 30 CPU minutes each.
