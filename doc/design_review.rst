@@ -257,7 +257,10 @@ it.
        figure.
      - The ``sine`` testbench computes ``sfdr_ideal_db`` with the same
        spectrum code from the 64 codes it applies, and prints it beside
-       ``sfdr_db`` at every corner. SPECTRUM_TEST
+       ``sfdr_db`` at every corner.
+       ``tests/test_spectrum.py`` checks the spectrum code against two tones
+       of known amplitudes and against a direct DFT sum over the applied
+       codes, which gives 60.35 dB.
    * - R14. The planned SRD is too slow at the slow corners
      - Serious
      - M1's large gate kicks the off-going switch gate to about 2.2 V, and
@@ -373,7 +376,14 @@ it.
        once with the same run without it.
      - The ``linearity`` testbench does not use KLU, and its three separate
        operating points must lie within 0.25 LSB of the superposed outputs
-       (``op_check_lsb``) in every run, or the run fails. KLU_COVER
+       (``op_check_lsb``) in every run, or the run fails. The ``step`` and
+       ``sine`` testbenches solve with KLU on the schematic, and
+       ``doc/trials/transient_cost.md`` compares each with the same run
+       without KLU at tt and ss_cold (the same figures within four decimals
+       of a nanosecond and 2e-5 dB). ``tests/test_step.py`` and
+       ``tests/test_sine.py`` repeat that comparison at tt in every CI run.
+       KLU was not compared with the default solver on the extracted
+       stand-in.
    * - R21. The cascode bias rings with every code change
      - Moderate
      - In a sine on the schematic, ``vcas`` swung by ±1.8 mV as the codes
@@ -385,8 +395,11 @@ it.
        the bias cell, sized to cut the ripple by about ten.
      - Not fixed yet. The ``sine`` testbench prints ``vcas_ripple_mv`` (row
        ``vcas_ripple``) and ``distortion_dbc`` at every corner on the
-       schematic, which has no decoupling. VCAS_FIGURES The decoupled bias
-       comes with the bias cell.
+       schematic, which has no decoupling. The ripple reads 12.2 mV to
+       51.1 mV peak to peak, because the switching edges kick ``vcas`` for
+       about a nanosecond, and 3.0 mV to 4.1 mV between the edges, which
+       agrees with the failing case. The DAC's own distortion is −71.6 dBc
+       to −81.3 dBc. The decoupled bias comes with the bias cell.
    * - R22. The SFDR row cannot see the DAC below the stimulus's own spurs
      - Moderate
      - The applied codes of 7 cycles in 64 samples give an SFDR of 60.35 dB
@@ -398,7 +411,11 @@ it.
        the record minus the ideal held codes through the output pole, and
        the datasheet gives both figures.
      - The ``sine`` testbench prints ``distortion_dbc`` at every corner, and
-       the stretch row ``distortion`` holds it to −80 dBc. DISTORTION_TEST
+       the stretch row ``distortion`` holds it to −80 dBc (met at fs_hot
+       only, −71.6 dBc at ss_cold).
+       ``tests/test_sine.py::test_third_harmonic_under_the_quantisation_spurs_is_found``
+       plants a third harmonic below the quantisation spurs of the applied
+       codes and requires ``distortion_dbc`` to find it.
    * - R23. The drivers as drawn do not fit the area
      - Moderate
      - ``switch_driver_32`` is 58.9 × 23.2 µm (1,364 µm²), of which its latch
@@ -426,8 +443,10 @@ it.
      - The ``step`` testbench prints ``settle_ns`` on the DAC's differential
        output at every corner (row ``settling``), and the excursions after
        settling at the next falling clock edge, rising clock edge and data
-       edge. KICK_FIGURES The row ``driver_settling`` stays open until each
-       weight has its own driver.
+       edge. On the schematic ``settle_ns`` is 3.39 ns to 3.50 ns, and the
+       kicks at the rising clock edge and the data edge stay below
+       0.025 mV against a band of 1.25 mV. The row ``driver_settling``
+       stays open until each weight has its own driver.
    * - R25. The CI does not close once the sine is added
      - Serious
      - The last two CI runs took 43.4 and 35.8 minutes on two cores, 27.4 of
@@ -533,7 +552,11 @@ it.
      - Not built yet. ``section_gate_skew`` and ``section_latch_skew`` on
        ``digital_tr`` come with the digital section. The ``step`` testbench
        prints ``settle_outp_ns``, the settling of ``outp`` alone, beside the
-       differential figure.
+       differential figure. On the capacitance-only stand-in of
+       ``doc/trials/transient_cost.md`` the latency already rose from
+       1.48 ns to 3.81 ns at ss_cold, ``outp`` alone settled in 4.82 ns and
+       the DAC's own distortion rose from −71.6 dBc to −57.8 dBc, because
+       ``clock_buffer`` drives the extracted latches.
 
 Second review of the plan
 -------------------------

@@ -72,7 +72,7 @@ def test_applied_codes_against_a_direct_dft():
     codes = sine.applied_codes()
     count = len(codes)
 
-    # Sum the DFT of every bin of the first Nyquist zone by hand
+    # Sum the DFT of every bin of the first Nyquist zone directly
     direct = {}
     for index in range(1, count // 2 + 1):
         total = sum(code * cmath.exp(-2j * math.pi * index * n / count) for n, code in enumerate(codes))

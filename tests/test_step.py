@@ -100,7 +100,7 @@ def test_rc_step_settles_in_tau_log_509(taus):
     edges = step_edges(TIME, differential, CLOCK, step.DIFFERENTIAL_BAND_V, "differential")
     found = [edge["settle"] * 1e9 for edge in edges]
     expected = [tau * math.log(509) for tau in taus]
-    print(f"taus {taus} ns: settle {found[0]:.5f} ns and {found[1]:.5f} ns, by hand {expected[0]:.5f} ns "
+    print(f"taus {taus} ns: settle {found[0]:.5f} ns and {found[1]:.5f} ns, analytic {expected[0]:.5f} ns "
           f"and {expected[1]:.5f} ns")
     assert found == pytest.approx(expected, abs=1e-3)
     assert [edge["value"] for edge in edges] == pytest.approx([-DIFFERENTIAL_SWING / 2, DIFFERENTIAL_SWING / 2],
@@ -132,7 +132,7 @@ def test_settling_runs_from_the_band_exit_to_the_last_band_entry():
     found = step_figures(run(taus=(FAST, FAST), extra=ring))
     leave = STARTS[0] + FAST * math.log(510 / 509)
     settled = 13.9 - 0.1 * DIFFERENTIAL_BAND / 3e-3
-    print(f"ringing step: settle {found['settle_ns']:.5f} ns, by hand {settled - leave:.5f} ns")
+    print(f"ringing step: settle {found['settle_ns']:.5f} ns, analytic {settled - leave:.5f} ns")
     assert found["settle_ns"] == pytest.approx(settled - leave, abs=1e-4)
 
 
@@ -149,8 +149,8 @@ def test_worse_edge_is_taken_in_both_orders(taus, starts):
     halfway = [start + tau * math.log(2) for start, tau in zip(starts, taus)]
     latency = max(moment - clock for moment, clock in zip(halfway, CLOCK_RISE))
     settle = max(rc_settle(tau) for tau in taus)
-    print(f"taus {taus} ns, starts {starts} ns: settle {found['settle_ns']:.5f} ns (by hand {settle:.5f}), "
-          f"latency {found['latency_ns']:.5f} ns (by hand {latency:.5f})")
+    print(f"taus {taus} ns, starts {starts} ns: settle {found['settle_ns']:.5f} ns (analytic {settle:.5f}), "
+          f"latency {found['latency_ns']:.5f} ns (analytic {latency:.5f})")
     assert found["settle_ns"] == pytest.approx(settle, abs=1e-3)
     assert found["settle_outp_ns"] == pytest.approx(settle, abs=1e-3)
     assert found["latency_ns"] == pytest.approx(latency, abs=1e-4)
@@ -202,7 +202,7 @@ def test_tail_at_the_falling_edge_counts_as_its_kick():
     found = step_figures(run())
     tail = DIFFERENTIAL_SWING * math.exp(-(15 - STARTS[0]) / TAU) * 1e3
     print(f"tail at 15 ns: tail_fall_mv {found['tail_fall_mv']:.5f}, kick_fall_mv {found['kick_fall_mv']:.5f}, "
-          f"by hand {tail:.5f}")
+          f"analytic {tail:.5f}")
     assert found["tail_fall_mv"] == pytest.approx(tail, rel=1e-3)
     assert found["kick_fall_mv"] == pytest.approx(tail, rel=1e-3)
 

@@ -234,15 +234,32 @@ The figures below come from `signoff run signoff/cells.toml` on the extracted ne
 
 Two rows of the same run are not met and stay in `signoff/pending` with their figures. `driver_settling` (at most 4.5 ns) is 17.0 ns to 17.2 ns, because the clock and data edges that follow a step kick the 1 LSB output by 0.76 mV to 1.0 mV, beyond its 0.625 mV band. `driver_edge_skew` (at most 20 ps) is 14 ps to 58 ps.
 
-The DAC's rows are held on the schematic until the DAC has a layout, and they stay in `signoff/pending` until then. The figures below come from `signoff run signoff/dac8.toml` on the schematic, in the CI runs of commits 92f7572 and 853d55e on 2026-12-20, which gave the same figures.
+The DAC's rows are held on the schematic until the DAC has a layout, and they stay in `signoff/pending` until then. The figures below come from `signoff run signoff/dac8.toml` on the schematic, in the CI run of commit 197e95a on 2026-12-20. The 17-code sweep gave the static figures of the former 256-code sweep within 0.00011 LSB when both benches were run at tt, ss_cold and ff_cold.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | `dnl_untrimmed` | at most 0.5 LSB | 0.0077 LSB | sf_cold |
 | `dnl_untrimmed_mc` | at most 0.5 LSB | 0.247 LSB | tt, 30 samples |
 | `carry_consistency` | at most 0.1 LSB | 0.0051 LSB | sf_cold |
+| `settling` | at most 5 ns | 3.50 ns | ss_cold |
+| `sfdr` | at least 48 dB | 60.29 dB | fs_hot |
+| `supply_current` | at most 1.2 mA | 0.738 mA | ff_cold |
 | `inl_untrimmed` (stretch) | at most 0.5 LSB | 0.0124 LSB | ss_cold |
 | `inl_untrimmed_mc` (stretch) | at most 0.5 LSB | 0.277 LSB | tt, 30 samples |
+| `sfdr_stretch` (stretch) | at least 55 dB | 60.29 dB | fs_hot |
+
+Two rows of the same run are not met. `vcas_ripple` (at most 0.36 mV) reads 12.2 mV to 51.1 mV peak to peak, because the schematic's bias has no decoupling yet. The switching edges kick `vcas` for about a nanosecond, and between the edges it moves 3.0 mV to 4.1 mV (`vcas_settled_ripple_mv`). The stretch row `distortion` (at most −80 dBc) is met at fs_hot only, with −71.6 dBc at ss_cold. The applied codes alone give an SFDR of 60.35 dB (`sfdr_ideal_db`), so `sfdr_db` shows the quantisation of the stimulus, and `distortion_dbc` is the figure that shows the DAC's own distortion.
+
+| Corner | `settle_ns` | `latency_ns` | `settle_outp_ns` | `sfdr_db` | `distortion_dbc` | `vcas_ripple_mv` | `idd_ma` |
+|---|---|---|---|---|---|---|---|
+| tt | 3.41 | 1.05 | 3.53 | 60.50 | −75.4 | 16.6 | 0.710 |
+| ss_hot | 3.44 | 1.26 | 3.63 | 60.38 | −78.3 | 12.8 | 0.694 |
+| ss_cold | 3.50 | 1.48 | 3.62 | 60.48 | −71.6 | 41.2 | 0.701 |
+| ff_cold | 3.40 | 0.93 | 3.44 | 60.32 | −73.7 | 22.2 | 0.738 |
+| sf_cold | 3.46 | 1.36 | 3.42 | 60.70 | −75.7 | 51.1 | 0.714 |
+| fs_hot | 3.39 | 0.96 | 3.63 | 60.29 | −81.3 | 12.2 | 0.713 |
+
+On a stand-in of the DAC with its drawn cells extracted (capacitance only), the latency rose to 2.30 ns at tt and 3.81 ns at ss_cold, and the SFDR fell to 57.8 dB at ss_cold, because `clock_buffer` drives the extracted clock inputs of the twelve latches. `doc/trials/transient_cost.md` gives these runs, and the clock tree of the digital section must be sized on its own extraction.
 
 With no mismatch the full scale is 638.15 µA at tt, 0.1 % above 637.5 µA. An operating point of the netlist at tt puts the drains of the reference units about 13 mV below those of the source units (0.389 V against 0.402 V for `u1`), which can explain a difference of this size through the units' output resistance. The planted `unary_half_width` fault gives a DNL of 18.0 LSB to 19.0 LSB.
 
