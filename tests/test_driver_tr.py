@@ -12,6 +12,8 @@ from penvane.measure.driver_tr import (EDGES, cascode_vds_min_v, driver_figures,
 from penvane.measure.raw import MeasureError
 from penvane.sim import ngspice
 
+from transient_files import run_post, write_raw
+
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.5
 
@@ -78,25 +80,6 @@ def bench_traces(model1=None, model32=None):
             "v(gp32)": gp32, "v(gn32)": gn32,
             "v(model32)": rc_model() if model32 is None else model32,
             "v(xcell32.cs)": np.full_like(NS, 0.85), "v(xcell32.du)": np.full_like(NS, 0.6)}
-
-
-def write_raw(path, traces):
-    """Write a real ngspice binary transient with the given traces."""
-    data = np.array([np.asarray(wave, dtype=float) for wave in traces.values()]).T
-    lines = ["Title: synthetic driver_tr", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(traces)}", f"No. Points: {data.shape[0]}", "Variables:"]
-    for index, name in enumerate(traces):
-        lines.append(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}")
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + np.ascontiguousarray(data).tobytes())
-
-
-def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = driver_tr.main()
-    output = capsys.readouterr()
-    print(output.out + output.err, end="")
-    return status, output
 
 
 def figures(text):
@@ -309,7 +292,7 @@ def test_short_run_fails():
 
 def test_post_script_on_a_synthetic_run(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "driver_tr.raw", bench_traces())
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(driver_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert output.err == ""
     found = figures(output.out)
@@ -324,7 +307,7 @@ def test_post_script_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert driver_tr.main() != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(driver_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.out == ""
     assert "driver_tr.raw is missing" in output.err
@@ -352,7 +335,7 @@ def with_nan(name, index):
 ])
 def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, traces, message):
     write_raw(tmp_path / "driver_tr.raw", traces)
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(driver_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.out == ""
     assert output.err.startswith("driver_tr: ")
@@ -361,7 +344,7 @@ def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, traces
 
 def test_post_script_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     (tmp_path / "driver_tr.raw").write_bytes(b"Title: driver_tr\n\x00\x17garbage\xff" * 20)
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(driver_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.out == ""
     assert "driver_tr.raw is unreadable" in output.err
@@ -413,7 +396,7 @@ def bench_deck(ramps, cascodes):
 ])
 def test_bench_on_stand_ins_settles_with_the_output_pole(tmp_path, monkeypatch, capsys, ramps, cascodes):
     ngspice.run(bench_deck(ramps, cascodes), tmp_path, "driver_tr")
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(driver_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     found = figures(output.out)
     print(f"stand-ins with {ramps[0] * 1e12:.0f} ps and {ramps[1] * 1e12:.0f} ps gate ramps simulated")

@@ -14,6 +14,8 @@ from penvane.measure.latch_tr import (crossing_time, droop_mv, edge_figures, fin
 from penvane.measure.raw import MeasureError
 from penvane.sim import ngspice
 
+from transient_files import run_post, write_raw
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "make_latch_tr.py"
 VDD = 1.5
@@ -76,25 +78,6 @@ def bench_traces(kept=None, broken=()):
     for name in broken:
         traces[name] = VDD - traces[name]
     return traces
-
-
-def write_raw(path, traces):
-    """Write a real ngspice binary transient with the given traces."""
-    data = np.array([np.asarray(wave, dtype=float) for wave in traces.values()]).T
-    lines = ["Title: synthetic latch_tr", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(traces)}", f"No. Points: {data.shape[0]}", "Variables:"]
-    for index, name in enumerate(traces):
-        lines.append(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}")
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + np.ascontiguousarray(data).tobytes())
-
-
-def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = latch_tr.main()
-    output = capsys.readouterr()
-    print(output.out + output.err, end="")
-    return status, output
 
 
 def figures(text):
@@ -293,7 +276,7 @@ def test_instances_are_counted_from_the_trace_names():
 
 def test_post_script_on_a_synthetic_run(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "latch_tr.raw", bench_traces())
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert output.err == ""
     assert list(figures(output.out)) == list(FIGURES)
@@ -302,7 +285,7 @@ def test_post_script_on_a_synthetic_run(tmp_path, monkeypatch, capsys):
 
 def test_post_script_prints_a_bound(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "latch_tr.raw", bench_traces(kept=[True] * 11))
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert "hold_ps = -200\nhold_bounded = 1\n" in output.out
 
@@ -310,7 +293,7 @@ def test_post_script_prints_a_bound(tmp_path, monkeypatch, capsys):
 def test_post_script_works_from_any_folder(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "latch_tr.raw", bench_traces())
     monkeypatch.chdir(tmp_path)
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures(output.out)["hold_ps"] == -50
 
@@ -319,7 +302,7 @@ def test_post_script_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert latch_tr.main() != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, tmp_path, monkeypatch, capsys)
     assert status != 0
     assert output.out == ""
     assert "latch_tr.raw is missing" in output.err
@@ -356,7 +339,7 @@ def glitch(wave):
 ])
 def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, name, change, message):
     write_raw(tmp_path / "latch_tr.raw", spoil(bench_traces(), name, change))
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.out == ""
     assert output.err.startswith("latch_tr: ")
@@ -366,7 +349,7 @@ def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, name, 
 def test_post_script_fails_on_a_stale_deck(tmp_path, monkeypatch, capsys):
     traces = {name: wave for name, wave in bench_traces().items() if not name.endswith("10)")}
     write_raw(tmp_path / "latch_tr.raw", traces)
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "10 hold instances but benches/make_latch_tr.py gives 11 offsets" in output.err
 
@@ -384,7 +367,7 @@ def real_latch(tmp_path_factory):
 
 
 def test_real_latch_at_tt(real_latch, monkeypatch, capsys):
-    status, output = run_post(real_latch, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, real_latch, monkeypatch, capsys)
     assert status == 0
     found = figures(output.out)
     assert -300 <= found["hold_ps"] <= 300
@@ -399,6 +382,6 @@ def test_real_latch_at_tt(real_latch, monkeypatch, capsys):
                                        "transmission gate, so q and qb still switch about 72 ps apart on "
                                        "the schematic (62 ps on the extracted latch)")
 def test_real_latch_outputs_switch_together(real_latch, monkeypatch, capsys):
-    status, output = run_post(real_latch, monkeypatch, capsys)
+    status, output = run_post(latch_tr.main, real_latch, monkeypatch, capsys)
     assert status == 0
     assert figures(output.out)["skew_ps"] < 30

@@ -12,6 +12,8 @@ from penvane.measure import sine
 from penvane.measure.raw import MeasureError
 from penvane.sim import ngspice
 
+from transient_files import run_post, write_raw
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "make_sine.py"
 DECK = ROOT / "benches" / "sine.sp"
@@ -61,26 +63,6 @@ def fundamental_v(traces):
     record = np.interp(moments, traces["time"], traces["v(outp)"] - traces["v(outn)"])
     phase = 2 * np.pi * sine.CYCLES * np.arange(sine.RECORD_POINTS) / sine.RECORD_POINTS
     return 2 * abs(np.dot(record, np.exp(-1j * phase))) / sine.RECORD_POINTS
-
-
-def write_raw(path, traces):
-    """Write a real ngspice binary transient with the given traces."""
-    data = np.array([np.asarray(wave, dtype=float) for wave in traces.values()]).T
-    lines = ["Title: synthetic sine", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(traces)}", f"No. Points: {data.shape[0]}", "Variables:"]
-    for index, name in enumerate(traces):
-        kind = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
-        lines.append(f"\t{index}\t{name}\t{kind}")
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + np.ascontiguousarray(data).tobytes())
-
-
-def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = sine.main()
-    output = capsys.readouterr()
-    print(output.out + output.err, end="")
-    return status, output
 
 
 # Synthetic records
@@ -197,7 +179,7 @@ def test_flat_output_fails():
 
 def test_post_script_prints_every_figure(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / sine.RAW, dac_traces({21: 1e-3}))
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(sine.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     printed = dict(re.findall(r"^(\w+) = (\S+)$", output.out, re.M))
     for name in ("sfdr_db", "sfdr_ideal_db", "distortion_dbc", "vcas_ripple_mv", "idd_ma"):
@@ -217,7 +199,7 @@ def test_post_script_fails_on_a_bad_run(tmp_path, monkeypatch, capsys, fault):
         traces = dac_traces(time=uneven_time(400e-9))
     if fault != "no raw file":
         write_raw(tmp_path / sine.RAW, traces)
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(sine.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.err.startswith("sine: ")
     assert output.out == ""

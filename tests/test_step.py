@@ -13,6 +13,8 @@ from penvane.measure.raw import MeasureError, read_traces
 from penvane.measure.step import STEPS, step_edges, step_figures
 from penvane.sim import ngspice
 
+from transient_files import run_post, write_raw
+
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.5
 
@@ -256,28 +258,10 @@ def test_broken_record_fails(traces, message):
 
 # Post script
 
-def write_raw(path, traces):
-    """Write a real ngspice binary transient with the given traces."""
-    data = np.array([np.asarray(wave, dtype=float) for wave in traces.values()]).T
-    lines = ["Title: synthetic step", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(traces)}", f"No. Points: {data.shape[0]}", "Variables:"]
-    for index, name in enumerate(traces):
-        lines.append(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}")
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + np.ascontiguousarray(data).tobytes())
-
-
-def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = step.main()
-    output = capsys.readouterr()
-    print(output.out + output.err, end="")
-    return status, output
-
 
 def test_post_script_on_a_synthetic_run(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "step.raw", run())
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(step.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert output.err == ""
     found = {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
@@ -290,7 +274,7 @@ def test_post_script_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert step.main() != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(step.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.out == ""
     assert "step.raw is missing" in output.err
@@ -304,7 +288,7 @@ def test_post_script_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
 ])
 def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, traces, message):
     write_raw(tmp_path / "step.raw", traces)
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(step.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.out == ""
     assert output.err.startswith("step: ")
@@ -313,7 +297,7 @@ def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, traces
 
 def test_post_script_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     (tmp_path / "step.raw").write_bytes(b"Title: step\n\x00\x17garbage\xff" * 20)
-    status, output = run_post(tmp_path, monkeypatch, capsys)
+    status, output = run_post(step.main, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert output.out == ""
     assert "step.raw is unreadable" in output.err
