@@ -10,10 +10,13 @@ from typing import NamedTuple
 import pytest
 
 from penvane import build
-from penvane.cells import (BINARY_BUFFER, CASCODE_MIRROR, CLOCK_BUFFER, DECODER, SWITCH_DRIVER_1,
-                           SWITCH_DRIVER_32, SWITCH_PAIR, SWITCH_PAIR_32, UNIT_ARRAY)
+from penvane.cells import BINARY_BUFFER, CASCODE_MIRROR, CLOCK_BUFFER, DECODER, SWITCH_PAIR, SWITCH_PAIR_32, UNIT_ARRAY
 from penvane.dac import DAC8
-from penvane.dac.assembly import SWITCH_PAIRS, SWITCH_WIDTH
+from penvane.cells.driver import SWITCH_DRIVERS, SWITCH_WIDTH, switch_driver_for, srd_for
+from penvane.dac.assembly import DAC8 as _DAC8
+
+SWITCH_PAIRS = _DAC8.pairs
+DRIVERS = _DAC8.drivers
 from penvane.kit import Kit, KitError
 from penvane.primitives.base import ParameterError
 from penvane.primitives.sequences import DAC_SOURCES, Source
@@ -234,7 +237,7 @@ def check_drivers(circuits, sources=DAC_SOURCES):
     for source in sources:
         gates = pins(circuits, switch_of(circuits, source))
         driver = next(element for element in drivers if pins(circuits, element)["gp"] == gates["gp"])
-        cell = SWITCH_DRIVER_32 if weights[source.name] == 32 else SWITCH_DRIVER_1
+        cell = SWITCH_DRIVERS[weights[source.name]]
         assert driver.cell == cell.name
         assert pins(circuits, driver)["clk"] == clock["clko"]
         assert pins(circuits, driver)["vdd"] == "vddd"
@@ -260,7 +263,7 @@ def test_ports_and_definitions():
     assert NETLIST.startswith("* dac8: ")
     assert circuits["dac8"].ports == PORTS == DAC8.ports
     check_definitions(circuits, definitions)
-    expected = {UNIT_ARRAY, *SWITCH_PAIRS, SWITCH_DRIVER_32, SWITCH_DRIVER_1, DECODER, BINARY_BUFFER, CLOCK_BUFFER}
+    expected = {UNIT_ARRAY, *SWITCH_PAIRS, *DRIVERS, DECODER, BINARY_BUFFER, CLOCK_BUFFER}
     assert set(circuits) == {cell.name for cell in expected} | {"dac8"}
 
 
@@ -275,11 +278,11 @@ def test_duplicate_or_missing_subcircuit_is_found():
 
 
 def test_subcircuits_come_from_the_cells():
-    for cell in (UNIT_ARRAY, *SWITCH_PAIRS, SWITCH_DRIVER_32, SWITCH_DRIVER_1, DECODER, BINARY_BUFFER,
-                 CLOCK_BUFFER):
+    for cell in (UNIT_ARRAY, *SWITCH_PAIRS, *DRIVERS, DECODER, BINARY_BUFFER, CLOCK_BUFFER):
         print(f"{cell.name}: as the cell writes it")
         assert NETLIST.count(cell.spice()) == 1
     assert SWITCH_PAIRS[0] is SWITCH_PAIR and SWITCH_PAIRS[-1] is SWITCH_PAIR_32
+    assert [driver.driver.weight for driver in DRIVERS] == [1, 2, 4, 8, 16, 32]
 
 
 def test_every_unit_is_its_own_instance():
@@ -348,14 +351,17 @@ def sources_without(name):
     (lambda: {"pairs": SWITCH_PAIRS + (replace(SWITCH_PAIR, name="switch_pair_1"),)}, "switch pairs"),
     (lambda: {"pairs": SWITCH_PAIRS[:4] + (replace(SWITCH_PAIRS[4], name="switch_pair_32"), SWITCH_PAIR_32)},
      "share a cell name"),
-    (lambda: {"unary_driver": SWITCH_DRIVER_1}, "unary sources"),
-    (lambda: {"binary_driver": SWITCH_DRIVER_32}, "binary source"),
+    (lambda: {"drivers": DRIVERS[:-1]}, "switch drivers sized for 32"),
+    (lambda: {"drivers": DRIVERS + (replace(switch_driver_for(4), name="switch_driver_4b"),)},
+     "2 switch drivers sized for 4"),
+    (lambda: {"drivers": DRIVERS + (switch_driver_for(64, srd_for(64, (3.0, 0.15, 1.0, 0.25))),)},
+     "which no source has"),
     (lambda: {"decoder": BINARY_BUFFER}, "expected 3 and 7"),
     (lambda: {"binary_buffer": DECODER}, "expected 5 and 5"),
     (lambda: {"clock_buffer": replace(CLOCK_BUFFER, outputs=("clkb", "clko"))}, "expected 1 and 1"),
     (lambda: {"name": "Dac8"}, "cell name"),
 ], ids=["six_unary", "no_b1", "b12", "references", "unit_width", "switch_width", "pair_missing",
-        "pair_twice", "pair_name", "unary_driver", "binary_driver", "decoder", "binary_buffer", "clock_buffer", "name"])
+        "pair_twice", "pair_name", "driver_missing", "driver_twice", "driver_extra", "decoder", "binary_buffer", "clock_buffer", "name"])
 def test_refusals(change, message):
     with pytest.raises(ParameterError, match=message) as refused:
         replace(DAC8, **change())

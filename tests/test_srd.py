@@ -4,7 +4,8 @@ from dataclasses import replace
 
 import pytest
 
-from penvane.cells.driver import SRD_1, SRD_32
+from penvane.cells.driver import SRD_1, SRD_32, srd_for
+from penvane.cells.sizes import DRIVER_SIZES
 from penvane.kit import KitError
 from penvane.primitives.base import ParameterError
 from penvane.primitives.srd import SwingReducedDriver
@@ -37,21 +38,22 @@ def test_driver_topology():
     assert not re.search(r"\bm\s*=", SRD_32.spice())
 
 
-@pytest.mark.parametrize("weight, pull_up, accelerator", [
-    (32, 3.0, 1.0), (16, 3.0, 1.0), (1, 3.0, 1.0), (48, 4.5, 1.5), (64, 6.0, 2.0)])
-def test_driver_keeps_its_full_weight_sizes_below_it(weight, pull_up, accelerator):
-    driver = replace(SRD_32, name=f"srd_w{weight}", weight=weight)
-    print(f"weight {weight}: pull-up {driver.scaled_pull_up}, accelerator {driver.scaled_accelerator}")
-    assert driver.scaled_pull_up == pytest.approx(pull_up)
-    assert driver.scaled_accelerator == pytest.approx(accelerator)
+@pytest.mark.parametrize("weight", [1, 2, 4, 8, 16, 32])
+def test_each_weight_draws_the_sizes_of_the_sizing_procedure(weight):
+    driver = srd_for(weight)
+    pull_up, pull_up_length, accelerator, accelerator_length = DRIVER_SIZES[weight]
     devices = instances(driver.spice())
-    assert devices["m2"][5] == pytest.approx(pull_up)
-    assert devices["m5"][5] == pytest.approx(accelerator)
+    print(f"weight {weight}: m2 {devices['m2'][5:]}, m5 {devices['m5'][5:]}")
+    assert devices["m2"][5:] == pytest.approx((pull_up, pull_up_length))
+    assert devices["m5"][5:] == pytest.approx((accelerator, accelerator_length))
+    assert driver.name == f"srd_{weight}" and driver.weight == weight
 
 
-def test_one_and_thirty_two_lsb_drivers_are_the_same_circuit():
-    strip = lambda netlist: [line for line in netlist.splitlines()[2:-1]]
-    assert strip(SRD_1.spice()) == strip(SRD_32.spice())
+def test_sizes_given_to_a_driver_are_drawn():
+    driver = srd_for(4, (0.84, 0.3, 0.42, 0.35))
+    devices = instances(driver.spice())
+    assert devices["m2"][5:] == pytest.approx((0.84, 0.3))
+    assert devices["m5"][5:] == pytest.approx((0.42, 0.35))
 
 
 @pytest.mark.parametrize("changes, error", [

@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 
 from penvane.cells.sizes import (CASCODE_LENGTH, CASCODE_WIDTH, REPLICA_LENGTH, REPLICAS, UNIT_LENGTH,
                                  UNIT_WIDTH)
-from penvane.cells.driver import SWITCH_PAIR_32
+from penvane.cells.driver import SWITCH_PAIR, SWITCH_PAIRS, WEIGHTS
 from penvane.kit import DEFAULT_KIT
 from penvane.primitives.base import ParameterError
 from penvane.primitives.cascode_mirror import CascodeMirror
@@ -112,12 +112,16 @@ CASCODE_MIRROR = CascodeMirror(name="cascode_mirror", unit_width=UNIT_WIDTH, uni
                                cascode_width=CASCODE_WIDTH, cascode_length=CASCODE_LENGTH,
                                replicas=REPLICAS, replica_length=REPLICA_LENGTH)
 
-# The 1 LSB switch pair, unpadded, because pads on its gates slowed the real 1 LSB cell to 10 ns to 18 ns
-SWITCH_PAIR = SwitchPair(name="switch_pair", pads=0)
 
-CURRENT_CELL = CurrentCell(name="current_cell", mirror=CASCODE_MIRROR, pair=SWITCH_PAIR)
 
-# The 32 LSB source, each output unit under its own cascode, for the driver bench
-CASCODE_MIRROR_32 = replace(CASCODE_MIRROR, name="cascode_mirror_32", ratio=32)
+def current_cell_for(weight):
+    """The source of one weight for the driver benches, each output unit under its own cascode."""
+    if weight == 1:
+        return CurrentCell(name="current_cell", mirror=CASCODE_MIRROR, pair=SWITCH_PAIR)
+    mirror = replace(CASCODE_MIRROR, name=f"cascode_mirror_{weight}", ratio=weight)
+    return CurrentCell(name=f"current_cell_{weight}", mirror=mirror, pair=SWITCH_PAIRS[weight])
 
-CURRENT_CELL_32 = CurrentCell(name="current_cell_32", mirror=CASCODE_MIRROR_32, pair=SWITCH_PAIR_32)
+
+CURRENT_CELLS = {weight: current_cell_for(weight) for weight in WEIGHTS}
+CURRENT_CELL = CURRENT_CELLS[1]
+CURRENT_CELL_32 = CURRENT_CELLS[32]

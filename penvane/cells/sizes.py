@@ -13,3 +13,14 @@ REPLICA_LENGTH = 0.9
 # Reference inverter of the decoder gates, from the gate procedure (doc/sizing/gates.md)
 REFERENCE_N = 0.42
 REFERENCE_P = 1.16
+
+# Pull-up (M2) and accelerator (M5) of the swing-reduced driver of each weight, as width, length,
+# width and length (um), from the driver procedure (doc/sizing/drivers.md)
+DRIVER_SIZES = {
+    1: (3.0, 0.15, 1.0, 0.25),
+    2: (3.0, 0.15, 1.0, 0.25),
+    4: (3.0, 0.15, 1.0, 0.25),
+    8: (3.0, 0.15, 1.0, 0.25),
+    16: (3.0, 0.15, 1.0, 0.25),
+    32: (3.0, 0.15, 1.0, 0.25),
+}

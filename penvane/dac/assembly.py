@@ -1,8 +1,9 @@
 # DAC assembly
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
-from penvane.cells import (BINARY_BUFFER, CASCODE_MIRROR, CLOCK_BUFFER, DECODER, SWITCH_DRIVER_1,
-                           SWITCH_DRIVER_32, SWITCH_PAIR, SWITCH_PAIR_32, UNIT_ARRAY)
+from penvane.cells import (BINARY_BUFFER, CASCODE_MIRROR, CLOCK_BUFFER, DECODER, SWITCH_DRIVERS, SWITCH_PAIRS,
+                           UNIT_ARRAY)
+from penvane.cells.driver import SWITCH_WIDTH
 from penvane.cells.switch_driver import SwitchDriver
 from penvane.kit import DEFAULT_KIT, Kit
 from penvane.primitives.base import NAME, ParameterError, Transistor, check_grid, render
@@ -17,9 +18,6 @@ UNARY_WEIGHT = 32
 BINARY_WEIGHTS = (16, 8, 4, 2, 1)
 BITS = 8
 
-# Switch width of one LSB (um)
-SWITCH_WIDTH = 0.42
-
 # Nets of the top cell
 GATE = "iref"
 CLOCK = "clkbuf"
@@ -30,14 +28,6 @@ class Instance:
     name: str
     nets: tuple
     cell: str
-
-
-def scaled_pair(weight, width=SWITCH_WIDTH):
-    """The switch pair of one weight, the 1 LSB pair widened to weight times the unit width."""
-    return replace(SWITCH_PAIR, name=f"switch_pair_{weight}", width=round(weight * width, 2))
-
-
-SWITCH_PAIRS = (SWITCH_PAIR, *(scaled_pair(weight) for weight in (2, 4, 8, 16)), SWITCH_PAIR_32)
 
 
 def listed(numbers):
@@ -66,8 +56,7 @@ class Dac:
     mirror: CascodeMirror
     switch_width: float
     pairs: tuple
-    unary_driver: SwitchDriver
-    binary_driver: SwitchDriver
+    drivers: tuple
     decoder: GateRow
     binary_buffer: GateRow
     clock_buffer: GateRow
@@ -79,7 +68,7 @@ class Dac:
         self.validate(Kit(self.kit))
 
     def validate(self, kit):
-        parts = (self.array, self.mirror, *self.pairs, self.unary_driver, self.binary_driver, self.decoder,
+        parts = (self.array, self.mirror, *self.pairs, *self.drivers, self.decoder,
                  self.binary_buffer, self.clock_buffer)
         if any(part.kit != self.kit for part in parts):
             raise ParameterError("every part and the DAC must use one kit")
@@ -109,13 +98,17 @@ class Dac:
                 raise ParameterError(f"{len(matches)} switch pairs of width {weight * self.switch_width:g} um "
                                      f"for the {weight} LSB sources, expected one")
 
-        # Check the drivers and the logic
-        if self.unary_driver.driver.weight != UNARY_WEIGHT:
-            raise ParameterError(f"{self.unary_driver.name} is sized for {self.unary_driver.driver.weight} LSB, "
-                                 f"the unary sources have {UNARY_WEIGHT}")
-        if self.binary_driver.driver.weight not in BINARY_WEIGHTS:
-            raise ParameterError(f"{self.binary_driver.name} is sized for {self.binary_driver.driver.weight} LSB, "
-                                 "not for a binary source")
+        # Check the drivers, one sized for each weight, and the logic
+        for driver in self.drivers:
+            if not isinstance(driver, SwitchDriver):
+                raise ParameterError(f"{driver.name} is not a switch driver")
+        for weight in sorted(set(weights)):
+            matches = [driver for driver in self.drivers if driver.driver.weight == weight]
+            if len(matches) != 1:
+                raise ParameterError(f"{len(matches)} switch drivers sized for {weight} LSB, expected one")
+        extra = sorted({driver.driver.weight for driver in self.drivers} - set(weights))
+        if extra:
+            raise ParameterError(f"switch drivers sized for {listed(extra)} LSB, which no source has")
         for cell, inputs, outputs in ((self.decoder, BITS - len(BINARY_WEIGHTS), UNARY_COUNT),
                                       (self.binary_buffer, len(BINARY_WEIGHTS), len(BINARY_WEIGHTS)),
                                       (self.clock_buffer, 1, 1)):
@@ -141,6 +134,9 @@ class Dac:
 
     def pair(self, weight):
         return next(pair for pair in self.pairs if abs(pair.width - weight * self.switch_width) < 1e-6)
+
+    def driver(self, weight):
+        return next(driver for driver in self.drivers if driver.driver.weight == weight)
 
     def inputs(self):
         """Net that drives the switch driver of every source."""
@@ -184,7 +180,7 @@ class Dac:
         entries = []
         for source in unary + self.binary():
             pair = self.pair(source.weight)
-            driver = self.unary_driver if source in unary else self.binary_driver
+            driver = self.driver(source.weight)
             gates = {"gp": f"gp_{source.name}", "gn": f"gn_{source.name}"}
             switch = Instance(f"switch_{source.name}", connect(pair, {
                 "outp": "outp", "outn": "outn", "cs": f"cs_{source.name}", "vss": "vss"} | gates), pair.name)
@@ -210,7 +206,7 @@ class Dac:
     def subcircuits(self):
         """Every cell the DAC instantiates, each once, in the order of first use."""
         weights = sorted({source.weight for source in self.array.sources}, reverse=True)
-        cells = [self.array, *(self.pair(weight) for weight in weights), self.unary_driver, self.binary_driver,
+        cells = [self.array, *(self.pair(weight) for weight in weights), *(self.driver(weight) for weight in weights),
                  self.decoder, self.binary_buffer, self.clock_buffer]
         unique = {}
         for cell in cells:
@@ -228,6 +224,6 @@ class Dac:
         return render("dac8.spice.j2", self.context())
 
 
-DAC8 = Dac(name="dac8", array=UNIT_ARRAY, mirror=CASCODE_MIRROR, switch_width=SWITCH_WIDTH, pairs=SWITCH_PAIRS,
-           unary_driver=SWITCH_DRIVER_32, binary_driver=SWITCH_DRIVER_1, decoder=DECODER,
+DAC8 = Dac(name="dac8", array=UNIT_ARRAY, mirror=CASCODE_MIRROR, switch_width=SWITCH_WIDTH,
+           pairs=tuple(SWITCH_PAIRS.values()), drivers=tuple(SWITCH_DRIVERS.values()), decoder=DECODER,
            binary_buffer=BINARY_BUFFER, clock_buffer=CLOCK_BUFFER)

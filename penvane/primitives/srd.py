@@ -7,8 +7,7 @@ from penvane.primitives.drawn import DrawnPrimitive
 from penvane.primitives.geometry import (METAL_SPACE, VIA, Device, Drawing, box, substrate_tap, via1,
                                          well_tap)
 
-# Sizes at the 32 LSB weight, from which the pull-up and the accelerator scale (um)
-FULL_WEIGHT = 32
+# Sizes of the pull-down switch and the minimum width of the kit's devices (um)
 SWITCH_WIDTH = 0.42
 SWITCH_LENGTH = 0.15
 MIN_WIDTH = 0.42
@@ -30,18 +29,15 @@ WELL_MARGIN = 0.4
 TIE_DROP = 0.15
 
 
-def grid(value):
-    return round(round(value / 0.01) * 0.01, 2)
-
-
 @dataclass(frozen=True)
 class SwingReducedDriver(DrawnPrimitive):
     """Inverting driver whose high level is the supply and whose low level a native stack holds.
 
     M2 pulls the output to the supply, Ms and the long Mb pull it down with the static current,
     M5 pulls hard from the complementary input until the output nears its threshold, and a stack
-    of native devices with their gates at the supply holds the low level. Below the full weight
-    the driver keeps its full-weight sizes, and the switch pair pads its gates instead.
+    of native devices with their gates at the supply holds the low level. Each weight has a driver
+    of its own: M2 and M5 are drawn at the sizes given here, which the driver sizing procedure
+    chooses so that every weight's switch current turns over at the same moment as the 32 LSB one.
     """
 
     name: str
@@ -63,8 +59,8 @@ class SwingReducedDriver(DrawnPrimitive):
         check_grid(pull_up_width=self.pull_up_width, pull_up_length=self.pull_up_length,
                    limiter_length=self.limiter_length, accelerator_width=self.accelerator_width,
                    accelerator_length=self.accelerator_length, holder_length=self.holder_length)
-        kit.check_size("pfet_01v8", self.scaled_pull_up, self.pull_up_length)
-        kit.check_size("pfet_01v8_hvt", self.scaled_accelerator, self.accelerator_length)
+        kit.check_size("pfet_01v8", self.pull_up_width, self.pull_up_length)
+        kit.check_size("pfet_01v8_hvt", self.accelerator_width, self.accelerator_length)
         kit.check_size("nfet_01v8_lvt", SWITCH_WIDTH, self.limiter_length)
         kit.check_size("nfet_03v3_nvt", MIN_WIDTH, self.holder_length)
 
@@ -74,20 +70,8 @@ class SwingReducedDriver(DrawnPrimitive):
 
     def title(self):
         return (f"{self.name}: swing-reduced driver for a {self.weight} LSB switch, pull-up "
-                f"{self.scaled_pull_up:g}/{self.pull_up_length:g}, {self.holders} native holders")
-
-    @property
-    def scale(self):
-        """Driver devices grow with switches above the full weight and never shrink below it."""
-        return max(1.0, self.weight / FULL_WEIGHT)
-
-    @property
-    def scaled_pull_up(self):
-        return grid(self.pull_up_width * self.scale)
-
-    @property
-    def scaled_accelerator(self):
-        return grid(self.accelerator_width * self.scale)
+                f"{self.pull_up_width:g}/{self.pull_up_length:g}, accelerator "
+                f"{self.accelerator_width:g}/{self.accelerator_length:g}, {self.holders} native holders")
 
     def draw(self):
         drawing = Drawing()
@@ -108,9 +92,9 @@ class SwingReducedDriver(DrawnPrimitive):
             holders.append(holder)
             left = round(left + pitch(holder), 3)
         # Place the pull-up and the accelerator in their well
-        pull_up = drawing.place(Device("m2", "pfet_01v8", self.scaled_pull_up, self.pull_up_length, PMOS_LEFT,
+        pull_up = drawing.place(Device("m2", "pfet_01v8", self.pull_up_width, self.pull_up_length, PMOS_LEFT,
                                        PMOS_ROW, "out", "in", "vdd", "vdd", flip=True))
-        accelerator = drawing.place(Device("m5", "pfet_01v8_hvt", self.scaled_accelerator,
+        accelerator = drawing.place(Device("m5", "pfet_01v8_hvt", self.accelerator_width,
                                            self.accelerator_length,
                                            round(pull_up.x + pull_up.extent[0] + PMOS_GAP, 3), PMOS_ROW,
                                            "vss", "inb", "out", "vdd"))

@@ -443,6 +443,126 @@ xl_o1p qb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xl_o2p q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends switch_driver_32
 
+* switch_driver_16: latch driving two srd_16 for a 16 LSB switch
+.subckt switch_driver_16 d clk gp gn vdd vss
+xp_ms gp qb p_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xp_mb p_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xp_m3_1 vdd vdd p_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_2 p_h1 vdd p_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_3 p_h2 vdd gp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m2 gp qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xp_m5 vss q gp vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xn_ms gn q n_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xn_mb n_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xn_m3_1 vdd vdd n_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_2 n_h1 vdd n_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_3 n_h2 vdd gn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m2 gn q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xn_m5 vss qb gn vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xl_idn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_icn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_t1n s1 clk d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_t2n s2 clk db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_o1n qb s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_o2n q s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_idp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_icp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_t1p s1 clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_t2p s2 clkb db vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_o1p qb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xl_o2p q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends switch_driver_16
+
+* switch_driver_8: latch driving two srd_8 for a 8 LSB switch
+.subckt switch_driver_8 d clk gp gn vdd vss
+xp_ms gp qb p_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xp_mb p_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xp_m3_1 vdd vdd p_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_2 p_h1 vdd p_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_3 p_h2 vdd gp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m2 gp qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xp_m5 vss q gp vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xn_ms gn q n_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xn_mb n_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xn_m3_1 vdd vdd n_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_2 n_h1 vdd n_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_3 n_h2 vdd gn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m2 gn q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xn_m5 vss qb gn vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xl_idn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_icn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_t1n s1 clk d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_t2n s2 clk db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_o1n qb s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_o2n q s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_idp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_icp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_t1p s1 clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_t2p s2 clkb db vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_o1p qb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xl_o2p q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends switch_driver_8
+
+* switch_driver_4: latch driving two srd_4 for a 4 LSB switch
+.subckt switch_driver_4 d clk gp gn vdd vss
+xp_ms gp qb p_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xp_mb p_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xp_m3_1 vdd vdd p_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_2 p_h1 vdd p_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_3 p_h2 vdd gp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m2 gp qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xp_m5 vss q gp vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xn_ms gn q n_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xn_mb n_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xn_m3_1 vdd vdd n_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_2 n_h1 vdd n_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_3 n_h2 vdd gn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m2 gn q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xn_m5 vss qb gn vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xl_idn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_icn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_t1n s1 clk d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_t2n s2 clk db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_o1n qb s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_o2n q s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_idp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_icp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_t1p s1 clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_t2p s2 clkb db vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_o1p qb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xl_o2p q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends switch_driver_4
+
+* switch_driver_2: latch driving two srd_2 for a 2 LSB switch
+.subckt switch_driver_2 d clk gp gn vdd vss
+xp_ms gp qb p_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xp_mb p_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xp_m3_1 vdd vdd p_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_2 p_h1 vdd p_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m3_3 p_h2 vdd gp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xp_m2 gp qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xp_m5 vss q gp vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xn_ms gn q n_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xn_mb n_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xn_m3_1 vdd vdd n_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_2 n_h1 vdd n_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m3_3 n_h2 vdd gn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+xn_m2 gn q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xn_m5 vss qb gn vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+xl_idn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_icn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xl_t1n s1 clk d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_t2n s2 clk db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xl_o1n qb s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_o2n q s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xl_idp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_icp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+xl_t1p s1 clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_t2p s2 clkb db vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xl_o1p qb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xl_o2p q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends switch_driver_2
+
 * switch_driver_1: latch driving two srd_1 for a 1 LSB switch
 .subckt switch_driver_1 d clk gp gn vdd vss
 xp_ms gp qb p_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -623,22 +743,22 @@ xdriver_u7 t7 clkbuf gp_u7 gn_u7 vddd vss switch_driver_32
 * Source b16, 16 LSB
 xc_b16 cs_b16 vcas b16 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=16
 xswitch_b16 outp outn gp_b16 gn_b16 cs_b16 vss switch_pair_16
-xdriver_b16 q4 clkbuf gp_b16 gn_b16 vddd vss switch_driver_1
+xdriver_b16 q4 clkbuf gp_b16 gn_b16 vddd vss switch_driver_16
 
 * Source b8, 8 LSB
 xc_b8 cs_b8 vcas b8 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=8
 xswitch_b8 outp outn gp_b8 gn_b8 cs_b8 vss switch_pair_8
-xdriver_b8 q3 clkbuf gp_b8 gn_b8 vddd vss switch_driver_1
+xdriver_b8 q3 clkbuf gp_b8 gn_b8 vddd vss switch_driver_8
 
 * Source b4, 4 LSB
 xc_b4 cs_b4 vcas b4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=4
 xswitch_b4 outp outn gp_b4 gn_b4 cs_b4 vss switch_pair_4
-xdriver_b4 q2 clkbuf gp_b4 gn_b4 vddd vss switch_driver_1
+xdriver_b4 q2 clkbuf gp_b4 gn_b4 vddd vss switch_driver_4
 
 * Source b2, 2 LSB
 xc_b2 cs_b2 vcas b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=2
 xswitch_b2 outp outn gp_b2 gn_b2 cs_b2 vss switch_pair_2
-xdriver_b2 q1 clkbuf gp_b2 gn_b2 vddd vss switch_driver_1
+xdriver_b2 q1 clkbuf gp_b2 gn_b2 vddd vss switch_driver_2
 
 * Source b1, 1 LSB
 xc_b1 cs_b1 vcas b1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 m=1

@@ -1,4 +1,4 @@
-* srd_1: swing-reduced driver for a 1 LSB switch, pull-up 3/0.15, 3 native holders
+* srd_1: swing-reduced driver for a 1 LSB switch, pull-up 3/0.15, accelerator 1/0.25, 3 native holders
 .subckt srd_1 in inb out vdd vss
 xms out in x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 xmb x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
