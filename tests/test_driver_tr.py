@@ -1,4 +1,5 @@
 # Settling and edges of the switch drivers
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -7,8 +8,8 @@ import numpy as np
 import pytest
 
 from penvane.measure import driver_tr
-from penvane.measure.driver_tr import (EDGES, cascode_vds_min_v, driver_figures, gate_peak_v, settling,
-                                       weight_edges)
+from penvane.measure.driver_tr import (EDGES, WEIGHTS, cascode_vds_min_v, driver_figures, gate_peak_v,
+                                       settling, weight_edges)
 from penvane.measure.raw import MeasureError
 from penvane.sim import ngspice
 
@@ -31,8 +32,13 @@ CLOCK_NS = [0, 0.05, 5, 5.05, 10, 10.05, 15, 15.05, 20, 20.05, 25, 25.05, 30, 30
 CLOCK = np.interp(NS, CLOCK_NS, [0, 1, 1, 0] * 4 + [0]) * VDD
 CLOCK_RISE = (10.025, 30.025)
 
-FIGURES = ["settle_ns", "settle_1_ns", "settle_32_ns", "latency_1_ns", "latency_32_ns", "gate_peak_v",
-           "cascode_vds_min_v", "edge_skew_ps"]
+OTHERS = [weight for weight in WEIGHTS if weight != 32]
+FIGURES = (["settle_ns"] + [f"settle_{weight}_ns" for weight in WEIGHTS]
+           + [f"latency_{weight}_ns" for weight in WEIGHTS]
+           + ["gate_peak_v", "cascode_vds_min_v", "edge_skew_ps"] + [f"skew_{weight}_ps" for weight in OTHERS])
+
+# Cascode source voltage of each weight over a unit drain at 0.6 V, lowest at 32 LSB (V)
+CASCODE_CS = {1: 0.9, 2: 0.89, 4: 0.88, 8: 0.87, 16: 0.86, 32: 0.85}
 
 
 def rc_model(starts=(10.2, 30.2), taus=(TAU, TAU), swing=SWING):
@@ -70,16 +76,41 @@ def triangle(centre, height):
     return height * np.interp(NS, [0, centre - 0.1, centre, centre + 0.1, 40], [0, 0, 1, 0, 0])
 
 
-def bench_traces(model1=None, model32=None):
-    """Every trace of a clean run with 1 LSB and 32 LSB cascode voltages of 0.3 V and 0.25 V."""
-    gp1, gn1 = gate_pair()
-    gp32, gn32 = gate_pair()
-    return {"time": TIME, "v(clk)": CLOCK, "v(gp1)": gp1, "v(gn1)": gn1,
-            "v(model1)": rc_model() if model1 is None else model1,
-            "v(xcell1.cs)": np.full_like(NS, 0.9), "v(xcell1.du)": np.full_like(NS, 0.6),
-            "v(gp32)": gp32, "v(gn32)": gn32,
-            "v(model32)": rc_model() if model32 is None else model32,
-            "v(xcell32.cs)": np.full_like(NS, 0.85), "v(xcell32.du)": np.full_like(NS, 0.6)}
+def bench_traces(models=None):
+    """Every trace of a clean run, with the model voltages of some weights replaced."""
+    models = models or {}
+    traces = {"time": TIME, "v(clk)": CLOCK}
+    for weight in WEIGHTS:
+        traces[f"v(gp{weight})"], traces[f"v(gn{weight})"] = gate_pair()
+        traces[f"v(model{weight})"] = models[weight] if weight in models else rc_model()
+        traces[f"v(xcell{weight}.cs)"] = np.full_like(NS, CASCODE_CS[weight])
+        traces[f"v(xcell{weight}.du)"] = np.full_like(NS, 0.6)
+    return traces
+
+
+def shifted(fall_ps=0.0, rise_ps=0.0, taus=(TAU, TAU)):
+    """RC model whose 50 % points are late by the given times (ps) against steps of TAU starting at 10.2 ns
+    and 30.2 ns."""
+    starts = [start + late / 1e3 - (tau - TAU) * math.log(2)
+              for start, late, tau in zip((10.2, 30.2), (fall_ps, rise_ps), taus)]
+    return rc_model(starts=starts, taus=taus)
+
+
+def rc_figures(steps):
+    """Hand figures of RC models given as {weight: ((fall start, rise start), (fall tau, rise tau))} (ns)."""
+    steps = {weight: steps.get(weight, ((10.2, 30.2), (TAU, TAU))) for weight in WEIGHTS}
+    halfway = {weight: [start + tau * math.log(2) for start, tau in zip(*steps[weight])] for weight in WEIGHTS}
+    expected = {"settle_ns": max(rc_settle(tau) for _, taus in steps.values() for tau in taus)}
+    expected |= {f"settle_{weight}_ns": max(rc_settle(tau) for tau in steps[weight][1]) for weight in WEIGHTS}
+    expected |= {f"latency_{weight}_ns": max(moment - clock for moment, clock in zip(halfway[weight], CLOCK_RISE))
+                 for weight in WEIGHTS}
+    skews = {}
+    for weight in OTHERS:
+        differences = [(moment - other) * 1e3 for moment, other in zip(halfway[weight], halfway[32])]
+        skews[f"skew_{weight}_ps"] = max(differences, key=abs)
+    expected |= {"gate_peak_v": VDD, "cascode_vds_min_v": 0.25,
+                 "edge_skew_ps": max(abs(value) for value in skews.values())}
+    return expected | skews
 
 
 def figures(text):
@@ -130,33 +161,56 @@ def test_last_exit_of_a_ringing_step_sets_the_settle_time():
     assert [edge["settle"] * 1e9 for edge in found] == pytest.approx([settled - leave] * 2, abs=1e-6)
 
 
-# Worse edge and weight
+# Worst edge and weight
 
-@pytest.mark.parametrize("taus, starts", [
-    ((0.6, 0.7, 0.5, 0.55), (10.2, 30.2, 10.2, 30.2)),
-    ((0.7, 0.6, 0.55, 0.5), (10.2, 30.2, 10.2, 30.2)),
-    ((0.5, 0.55, 0.6, 0.7), (10.2, 30.2, 10.3, 30.25)),
-    ((0.55, 0.5, 0.7, 0.6), (10.3, 30.25, 10.2, 30.2)),
-    ((0.6, 0.6, 0.6, 0.6), (10.2, 30.2, 10.2, 30.2)),
+@pytest.mark.parametrize("steps", [
+    {1: ((10.2, 30.2), (0.6, 0.7)), 32: ((10.2, 30.2), (0.5, 0.55))},
+    {1: ((10.2, 30.2), (0.7, 0.6)), 32: ((10.2, 30.2), (0.55, 0.5))},
+    {1: ((10.2, 30.2), (0.5, 0.55)), 32: ((10.3, 30.25), (0.6, 0.7))},
+    {1: ((10.3, 30.25), (0.55, 0.5)), 32: ((10.2, 30.2), (0.7, 0.6))},
+    {4: ((10.2, 30.2), (0.65, 0.62)), 16: ((10.2, 30.2), (0.63, 0.68))},
+    {4: ((10.2, 30.2), (0.63, 0.68)), 16: ((10.2, 30.2), (0.65, 0.62))},
+    {2: ((10.25, 30.2), (0.66, 0.6)), 8: ((10.2, 30.27), (0.6, 0.64))},
+    {2: ((10.2, 30.27), (0.6, 0.64)), 8: ((10.25, 30.2), (0.66, 0.6))},
+    {weight: ((10.2, 30.2), (0.6, 0.6)) for weight in WEIGHTS},
 ])
-def test_worse_edge_and_weight_are_taken(taus, starts):
-    one = rc_model(starts[:2], taus[:2])
-    many = rc_model(starts[2:], taus[2:])
-    found = driver_figures(bench_traces(one, many))
+def test_worst_edge_and_weight_are_taken(steps):
+    found = driver_figures(bench_traces({weight: rc_model(*step) for weight, step in steps.items()}))
     print(", ".join(f"{name} {value:.5g}" for name, value in found.items()))
-
-    # Work out each figure from the RC steps and the clock
-    halfway = [start + tau * math.log(2) for start, tau in zip(starts, taus)]
-    latency = [moment - clock for moment, clock in zip(halfway, CLOCK_RISE * 2)]
-    expected = {"settle_ns": max(rc_settle(tau) for tau in taus),
-                "settle_1_ns": max(rc_settle(tau) for tau in taus[:2]),
-                "settle_32_ns": max(rc_settle(tau) for tau in taus[2:]),
-                "latency_1_ns": max(latency[:2]), "latency_32_ns": max(latency[2:]),
-                "gate_peak_v": VDD, "cascode_vds_min_v": 0.25,
-                "edge_skew_ps": max(abs(halfway[0] - halfway[2]), abs(halfway[1] - halfway[3])) * 1e3}
+    expected = rc_figures(steps)
     assert list(found) == FIGURES
-    assert found.pop("edge_skew_ps") == pytest.approx(expected.pop("edge_skew_ps"), abs=0.01)
+    skews = [name for name in found if name.endswith("_ps")]
+    assert {name: found.pop(name) for name in skews} == pytest.approx({name: expected.pop(name) for name in skews},
+                                                                      abs=0.01)
     assert found == pytest.approx(expected, abs=1e-3)
+
+
+# Skew against 32 LSB
+
+@pytest.mark.parametrize("shifts, signed, worst", [
+    ({4: (15, -18)}, {4: -18}, 18),
+    ({4: (-18, 15)}, {4: -18}, 18),
+    ({4: (18, -15)}, {4: 18}, 18),
+    ({4: (-15, 18)}, {4: 18}, 18),
+    ({2: (12, 5), 16: (-19, 0)}, {2: 12, 16: -19}, 19),
+    ({2: (-19, 0), 16: (12, 5)}, {2: -19, 16: 12}, 19),
+    ({1: (0, 7), 8: (0, -6)}, {1: 7, 8: -6}, 7),
+    ({1: (0, -6), 8: (0, 7)}, {1: -6, 8: 7}, 7),
+    ({32: (10, 0)}, {weight: -10 for weight in OTHERS}, 10),
+    ({32: (0, -10)}, {weight: 10 for weight in OTHERS}, 10),
+])
+def test_skew_is_signed_on_the_worse_edge_and_worst_over_the_weights(shifts, signed, worst):
+    found = driver_figures(bench_traces({weight: shifted(*shift) for weight, shift in shifts.items()}))
+    print(", ".join(f"{name} {value:.4g}" for name, value in found.items() if name.endswith("_ps")))
+    for weight in OTHERS:
+        assert found[f"skew_{weight}_ps"] == pytest.approx(signed.get(weight, 0), abs=0.01), weight
+    assert found["edge_skew_ps"] == pytest.approx(worst, abs=0.01)
+
+
+def test_equal_edges_give_a_skew_of_zero_not_minus_zero():
+    found = driver_figures(bench_traces())
+    assert [f"{found[f'skew_{weight}_ps']:.6g}" for weight in OTHERS] == ["0"] * len(OTHERS)
+    assert f"{found['edge_skew_ps']:.6g}" == "0"
 
 
 # Gate peak
@@ -169,6 +223,10 @@ def test_worse_edge_and_weight_are_taken(taus, starts):
     ("v(gn1)", 0.5, 0.5, VDD),
     ("v(gn32)", 0.8, 0.6, VDD),
     ("v(gn32)", 1.0, 0.3, 1.8),
+    ("v(gp2)", 20.0, 0.18, 1.68),
+    ("v(gn4)", 35.0, 0.21, 1.71),
+    ("v(gp8)", 15.0, 0.23, 1.73),
+    ("v(gn16)", 5.0, 0.24, 1.74),
 ])
 def test_gate_peak_is_the_highest_gate_after_1_ns(name, centre, height, peak):
     traces = bench_traces()
@@ -178,12 +236,13 @@ def test_gate_peak_is_the_highest_gate_after_1_ns(name, centre, height, peak):
     assert found == pytest.approx(peak, abs=1e-9)
 
 
-def test_gate_peak_takes_the_higher_weight_in_both_orders():
+@pytest.mark.parametrize("lower, higher", [("v(gp1)", "v(gp32)"), ("v(gp8)", "v(gp2)"), ("v(gp16)", "v(gp4)")])
+def test_gate_peak_takes_the_higher_weight_in_both_orders(lower, higher):
     traces = bench_traces()
-    traces["v(gp1)"] = gate_pair(level=1.62)[0]
-    traces["v(gp32)"] = gate_pair(level=1.68)[0]
+    traces[lower] = gate_pair(level=1.62)[0]
+    traces[higher] = gate_pair(level=1.68)[0]
     assert driver_figures(traces)["gate_peak_v"] == pytest.approx(1.68)
-    traces["v(gp1)"], traces["v(gp32)"] = traces["v(gp32)"], traces["v(gp1)"]
+    traces[lower], traces[higher] = traces[higher], traces[lower]
     assert driver_figures(traces)["gate_peak_v"] == pytest.approx(1.68)
 
 
@@ -198,6 +257,9 @@ def test_gate_peak_takes_the_higher_weight_in_both_orders():
     ("v(xcell1.cs)", 25.0, 0.2, 0.25),
     ("v(xcell32.du)", 5.0, -0.2, 0.25),
     ("v(xcell32.cs)", 9.0, 0.2, 0.25),
+    ("v(xcell2.cs)", 10.5, 0.15, 0.14),
+    ("v(xcell8.du)", 33.0, -0.1, 0.17),
+    ("v(xcell16.cs)", 38.0, 0.08, 0.18),
 ])
 def test_cascode_voltage_is_the_lowest_through_and_after_each_edge(name, centre, depth, lowest):
     traces = bench_traces()
@@ -207,31 +269,44 @@ def test_cascode_voltage_is_the_lowest_through_and_after_each_edge(name, centre,
     assert found == pytest.approx(lowest, abs=1e-9)
 
 
-@pytest.mark.parametrize("one, many, lowest", [((0.9, 0.6), (0.85, 0.6), 0.25), ((0.8, 0.6), (0.85, 0.6), 0.2)])
-def test_cascode_voltage_takes_the_lower_weight_in_both_orders(one, many, lowest):
+@pytest.mark.parametrize("first, second", [(1, 32), (4, 16), (2, 8)])
+@pytest.mark.parametrize("low, high", [(0.2, 0.22), (0.22, 0.2)])
+def test_cascode_voltage_takes_the_lower_weight_in_both_orders(first, second, low, high):
     traces = bench_traces()
-    traces["v(xcell1.cs)"], traces["v(xcell1.du)"] = np.full_like(NS, one[0]), np.full_like(NS, one[1])
-    traces["v(xcell32.cs)"], traces["v(xcell32.du)"] = np.full_like(NS, many[0]), np.full_like(NS, many[1])
-    assert driver_figures(traces)["cascode_vds_min_v"] == pytest.approx(lowest)
-    assert cascode_vds_min_v(TIME, traces["v(xcell1.cs)"], traces["v(xcell1.du)"], "1 LSB") == \
-        pytest.approx(one[0] - one[1])
+    traces[f"v(xcell{first}.cs)"] = np.full_like(NS, 0.6 + low)
+    traces[f"v(xcell{second}.cs)"] = np.full_like(NS, 0.6 + high)
+    assert driver_figures(traces)["cascode_vds_min_v"] == pytest.approx(min(low, high))
+    assert cascode_vds_min_v(TIME, traces[f"v(xcell{first}.cs)"], traces[f"v(xcell{first}.du)"],
+                             f"{first} LSB") == pytest.approx(low)
 
 
 # Figures past the limits
 
-def test_figures_just_past_the_limits_are_still_figures():
-    # Settle in 4.51 ns on the 1 LSB rising edge and switch the 32 LSB weight 21 ps late
-    slow = 4.51 / math.log((SWING - BAND) / BAND)
-    traces = bench_traces(rc_model(taus=(TAU, slow)), rc_model(starts=(10.221, 30.2), taus=(TAU, slow)))
+@pytest.mark.parametrize("slow, late", [(1, 2), (8, 16), (32, 4)])
+def test_figures_just_past_the_limits_are_still_figures(slow, late):
+    # Settle in 4.51 ns on one weight's rising edge and switch another weight 20.1 ps early
+    tau = 4.51 / math.log((SWING - BAND) / BAND)
+    models = {slow: shifted(taus=(TAU, tau)), late: shifted(fall_ps=-20.1)}
+    traces = bench_traces(models)
     traces["v(gn32)"] = traces["v(gn32)"] + triangle(35.0, 0.31)
     traces["v(xcell1.du)"] = traces["v(xcell1.du)"] + triangle(11.0, 0.151)
     found = driver_figures(traces)
     print(", ".join(f"{name} {value:.5g}" for name, value in found.items()))
     assert found["settle_ns"] == pytest.approx(4.51, abs=1e-3)
-    assert found["settle_1_ns"] == pytest.approx(4.51, abs=1e-3)
-    assert found["edge_skew_ps"] == pytest.approx(21, abs=0.05)
+    assert found[f"settle_{slow}_ns"] == pytest.approx(4.51, abs=1e-3)
+    assert found["edge_skew_ps"] == pytest.approx(20.1, abs=0.01)
+    if late != 32:
+        assert found[f"skew_{late}_ps"] == pytest.approx(-20.1, abs=0.01)
     assert found["gate_peak_v"] == pytest.approx(1.81)
     assert found["cascode_vds_min_v"] == pytest.approx(0.149)
+
+
+def test_figures_just_inside_the_limits():
+    tau = 4.49 / math.log((SWING - BAND) / BAND)
+    found = driver_figures(bench_traces({16: shifted(taus=(tau, TAU)), 32: shifted(rise_ps=19.9)}))
+    assert found["settle_ns"] == pytest.approx(4.49, abs=1e-3)
+    assert found["edge_skew_ps"] == pytest.approx(19.9, abs=0.01)
+    assert found["skew_16_ps"] == pytest.approx(-19.9, abs=0.01)
 
 
 # Broken waveforms
@@ -264,6 +339,13 @@ def test_broken_model_fails(change, message):
     traces = bench_traces()
     traces["v(model32)"] = change(traces["v(model32)"])
     with pytest.raises(MeasureError, match=message):
+        driver_figures(traces)
+
+
+@pytest.mark.parametrize("weight", OTHERS)
+def test_broken_model_of_any_weight_fails(weight):
+    traces = bench_traces({weight: np.full_like(NS, VDD)})
+    with pytest.raises(MeasureError, match=rf"v\(model{weight}\) never leaves"):
         driver_figures(traces)
 
 
@@ -331,7 +413,12 @@ def with_nan(name, index):
     (without("v(model1)"), r"driver_tr.raw has no trace v\(model1\)"),
     (with_nan("v(model1)", 4000), r"v\(model1\) is nan at point 4000"),
     (with_nan("v(gp32)", 12), r"v\(gp32\) is nan at point 12"),
-    (bench_traces(model32=np.full_like(NS, VDD)), r"v\(model32\) never leaves"),
+    (without("v(model2)"), r"driver_tr.raw has no trace v\(model2\)"),
+    (without("v(gn8)"), r"driver_tr.raw has no trace v\(gn8\)"),
+    (without("v(xcell16.cs)"), r"driver_tr.raw has no trace v\(xcell16.cs\)"),
+    (without("v(xcell4.du)"), r"driver_tr.raw has no trace v\(xcell4.du\)"),
+    (bench_traces({32: np.full_like(NS, VDD)}), r"v\(model32\) never leaves"),
+    (bench_traces({8: 2 * VDD - rc_model()}), r"v\(model8\) rises through"),
 ])
 def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, traces, message):
     write_raw(tmp_path / "driver_tr.raw", traces)
@@ -376,11 +463,11 @@ vdu du vss {du}
 
 
 def stand_ins(ramps, cascodes):
-    """Stand-in drivers with the given gate ramps (s) and cells with the given cs and unit drain voltages."""
-    drivers = "".join(DRIVER.format(weight=weight, slew=f"{VDD * 1e-12 / ramp:.6g}")
-                      for weight, ramp in zip((1, 32), ramps))
-    cells = "".join(CELL.format(name=name, current=current, cs=cs, du=du)
-                    for name, current, (cs, du) in zip(("current_cell", "current_cell_32"), ("2.5u", "80u"), cascodes))
+    """Stand-in drivers with the given gate ramps (s) and cells with the given cs and unit drain voltages (V)."""
+    drivers = "".join(DRIVER.format(weight=weight, slew=f"{VDD * 1e-12 / ramps[weight]:.6g}") for weight in WEIGHTS)
+    cells = "".join(CELL.format(name="current_cell" if weight == 1 else f"current_cell_{weight}",
+                                current=f"{2.5 * weight:g}u", cs=cascodes[weight][0], du=cascodes[weight][1])
+                    for weight in WEIGHTS)
     return drivers + cells
 
 
@@ -389,34 +476,49 @@ def bench_deck(ramps, cascodes):
     return f"{title}\n.param vdd={VDD}\n{stand_ins(ramps, cascodes)}{body}"
 
 
-@pytest.mark.parametrize("ramps, cascodes", [
-    ((100e-12, 100e-12), ((0.9, 0.6), (0.85, 0.6))),
-    ((100e-12, 200e-12), ((0.8, 0.6), (0.85, 0.6))),
-    ((200e-12, 100e-12), ((0.9, 0.65), (0.85, 0.55))),
+def test_deck_is_written_by_its_script():
+    script = importlib.util.spec_from_file_location("make_driver_tr", ROOT / "benches" / "make_driver_tr.py")
+    module = importlib.util.module_from_spec(script)
+    script.loader.exec_module(module)
+    text = (ROOT / "benches" / "driver_tr.sp").read_text()
+    assert text == module.deck(), "benches/driver_tr.sp is stale; run benches/make_driver_tr.py"
+    for weight in WEIGHTS:
+        assert f" switch_driver_{weight}\n" in text
+        assert f"v(model{weight})" in text
+
+
+RAMPS_PS = {1: 100, 2: 100, 4: 100, 8: 100, 16: 100, 32: 100}
+CASCODES = {weight: (CASCODE_CS[weight], 0.6) for weight in WEIGHTS}
+
+
+@pytest.mark.parametrize("ramps_ps, cascodes", [
+    (RAMPS_PS, CASCODES),
+    (RAMPS_PS | {1: 200}, CASCODES | {4: (0.8, 0.6)}),
+    (RAMPS_PS | {32: 200, 8: 160}, CASCODES | {16: (0.9, 0.65)}),
 ])
-def test_bench_on_stand_ins_settles_with_the_output_pole(tmp_path, monkeypatch, capsys, ramps, cascodes):
+def test_bench_on_stand_ins_settles_with_the_output_pole(tmp_path, monkeypatch, capsys, ramps_ps, cascodes):
+    ramps = {weight: ramp * 1e-12 for weight, ramp in ramps_ps.items()}
     ngspice.run(bench_deck(ramps, cascodes), tmp_path, "driver_tr")
     status, output = run_post(driver_tr.main, tmp_path, monkeypatch, capsys)
     assert status == 0
     found = figures(output.out)
-    print(f"stand-ins with {ramps[0] * 1e12:.0f} ps and {ramps[1] * 1e12:.0f} ps gate ramps simulated")
+    assert list(found) == FIGURES
+    print(f"stand-ins with gate ramps of {ramps_ps} ps simulated")
 
     # Once its ramp is over, the model follows a step delayed by half the ramp into 500 ohm and 1.2 pF
-    settle = [TAU * math.log(510) + ramp * 1e9 / 2 for ramp in ramps]
-    latency = [TAU * math.log(2) + ramp * 1e9 / 2 for ramp in ramps]
-    print(f"by hand: settle {settle[0]:.4f} ns and {settle[1]:.4f} ns, latency {latency[0]:.4f} ns and "
-          f"{latency[1]:.4f} ns")
-    assert found["settle_ns"] == pytest.approx(max(settle), rel=0.1)
-    assert found["settle_1_ns"] == pytest.approx(settle[0], rel=0.1)
-    assert found["settle_32_ns"] == pytest.approx(settle[1], rel=0.1)
-    assert found["latency_1_ns"] == pytest.approx(latency[0], rel=0.1)
-    assert found["latency_32_ns"] == pytest.approx(latency[1], rel=0.1)
+    settle = {weight: TAU * math.log(510) + ramp * 1e9 / 2 for weight, ramp in ramps.items()}
+    latency = {weight: TAU * math.log(2) + ramp * 1e9 / 2 for weight, ramp in ramps.items()}
+    print("by hand: " + ", ".join(f"{weight} LSB settles in {settle[weight]:.4f} ns" for weight in WEIGHTS))
+    assert found["settle_ns"] == pytest.approx(max(settle.values()), rel=0.1)
+    for weight in WEIGHTS:
+        assert found[f"settle_{weight}_ns"] == pytest.approx(settle[weight], rel=0.1)
+        assert found[f"latency_{weight}_ns"] == pytest.approx(latency[weight], rel=0.1)
 
     # Check the skew from the ramps and the static voltages of the stand-ins
-    skew = abs(ramps[0] - ramps[1]) / 2 * 1e12
-    if skew:
-        assert found["edge_skew_ps"] == pytest.approx(skew, rel=0.1)
-    else:
-        assert found["edge_skew_ps"] < 0.5
+    for weight in OTHERS:
+        skew = (ramps_ps[weight] - ramps_ps[32]) / 2
+        assert found[f"skew_{weight}_ps"] == pytest.approx(skew, abs=max(0.5, 0.1 * abs(skew))), weight
+    worst = max(abs(ramps_ps[weight] - ramps_ps[32]) / 2 for weight in OTHERS)
+    assert found["edge_skew_ps"] == pytest.approx(worst, abs=max(0.5, 0.1 * worst))
     assert found["gate_peak_v"] == pytest.approx(VDD, abs=5e-3)
-    assert found["cascode_vds_min_v"] == pytest.approx(min(cs - du for cs, du in cascodes), abs=1e-6)
+    assert found["cascode_vds_min_v"] == pytest.approx(min(cs - du for cs, du in cascodes.values()), abs=1e-6)

@@ -1,4 +1,5 @@
 # Levels and static current of the swing-reduced drivers
+import importlib.util
 import math
 import struct
 from pathlib import Path
@@ -13,23 +14,31 @@ from penvane.measure.srd_dc import srd_figures, supply_ua, turnoff_v
 from penvane.sim import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-PAIR_UA = {1: 2.5, 32: 80}
+WEIGHTS = srd_dc.WEIGHTS
+PAIR_UA = {weight: 2.5 * weight for weight in WEIGHTS}
 
 # Stand-in drivers and pairs: low level (V), supply current held low and held high (uA), and the
 # gate voltage at which the off switch carries exactly 0.1 % of the pair's current
-LOW_V = {1: 1.02, 32: 1.0}
-SUPPLY_UA = {1: (6, 0.5), 32: (7.5, 1)}
-TURNOFF_V = {1: 1.2, 32: 1.22}
+LOW_V = {1: 1.02, 2: 1.01, 4: 1.0, 8: 0.99, 16: 1.0, 32: 1.0}
+SUPPLY_UA = {1: (6, 0.5), 2: (6.5, 0.6), 4: (5, 0.7), 8: (7, 0.8), 16: (4, 0.9), 32: (7.5, 1)}
+TURNOFF_V = {1: 1.2, 2: 1.21, 4: 1.22, 8: 1.23, 16: 1.24, 32: 1.22}
 
-# Hand figures of the stand-ins, whose off switch carries a share of the pair's current of
-# 1 / (1 + 999 * 10^((turnoff - gate) / 0.1))
-EXPECTED = {
-    "low_1_v": 1.02, "turnoff_1_v": 1.2, "margin_1_v": 0.18,
-    "off_leak_1_pct": 100 / (1 + 999 * 10 ** 1.8), "static_low_1_ua": 6, "static_high_1_ua": 0.5,
-    "low_32_v": 1.0, "turnoff_32_v": 1.22, "margin_32_v": 0.22,
-    "off_leak_32_pct": 100 / (1 + 999 * 10 ** 2.2), "static_low_32_ua": 7.5, "static_high_32_ua": 1,
-    "static_ua": 7.5, "level_margin_v": 0.18,
-}
+
+def hand_figures(low_v=LOW_V, supply_ua=SUPPLY_UA, turnoff_v=TURNOFF_V):
+    """Figures of stand-ins whose off switch carries 1 / (1 + 999 * 10^((turnoff - gate) / 0.1)) of the pair."""
+    figures = {}
+    for weight in WEIGHTS:
+        low, turnoff = low_v[weight], turnoff_v[weight]
+        figures |= {f"low_{weight}_v": low, f"turnoff_{weight}_v": turnoff, f"margin_{weight}_v": turnoff - low,
+                    f"off_leak_{weight}_pct": 100 / (1 + 999 * 10 ** ((turnoff - low) / 0.1)),
+                    f"static_low_{weight}_ua": supply_ua[weight][0],
+                    f"static_high_{weight}_ua": supply_ua[weight][1]}
+    figures["static_ua"] = max(max(pair) for pair in supply_ua.values())
+    figures["level_margin_v"] = min(turnoff_v[weight] - low_v[weight] for weight in WEIGHTS)
+    return figures
+
+
+EXPECTED = hand_figures()
 
 # A 1 LSB pair of the kit's switches at tt, with the swept gate left at {gate}
 KIT_PAIR = """turn-off point of a 1 LSB switch pair
@@ -49,11 +58,12 @@ set num_threads=1
 
 
 def stand_in(low_v=LOW_V, supply_ua=SUPPLY_UA, turnoff_v=TURNOFF_V, reversed_pair=False):
-    """Behavioural srd and switch pair subcircuits of both weights."""
+    """Behavioural srd and switch pair subcircuits of every weight."""
     # Tighten reltol, because the B-source pairs otherwise settle about 11 uV off in the sweep,
     # which shows in the sixth digit of the turn-off point
     lines = [".param vdd=1.5", ".options reltol=1e-6"]
-    for weight, suffix in ((1, ""), (32, "_32")):
+    for weight in WEIGHTS:
+        suffix = "" if weight == 1 else f"_{weight}"
         low_ua, high_ua = supply_ua[weight]
         lines += [
             f".subckt srd_{weight} in inb out vdd vss",
@@ -117,7 +127,7 @@ def hand_traces(low_v, turnoff_v, supply_ua):
     """Traces of both raw files for pairs whose share is 0.1 % times 10^((gate - turnoff) / 0.1)."""
     gate_v = np.linspace(0.4, 1.5, 111)
     op, sweep = {}, {"v(g)": gate_v}
-    for weight in srd_dc.WEIGHTS:
+    for weight in WEIGHTS:
         pair_a = PAIR_UA[weight] * 1e-6
         share = np.minimum(1e-3 * 10 ** ((gate_v - turnoff_v[weight]) / 0.1), 0.5)
         sweep[f"i(vsoff{weight})"], sweep[f"i(vson{weight})"] = sweep_of(share, pair_a)
@@ -197,7 +207,7 @@ def test_bad_sweeps_fail(gate_v, shares, on_ua, message):
         turnoff_v(gate_v, off_current, on_current)
 
 
-# Supply current and the worse of both weights
+# Supply current and the worst of every weight
 @pytest.mark.parametrize("current, expected", [(6e-6, 6), (0.0, 0), (-5e-10, 0), (-1e-9, 0)])
 def test_supply_current(current, expected):
     value = supply_ua(current, "i(vlow1)")
@@ -220,12 +230,17 @@ def test_supply_current_fails(current, message):
     ({1: 1.0, 32: 1.15}, {1: 1.22, 32: 1.2}, 0.05),
     ({1: 1.02, 32: 1.02}, {1: 1.2, 32: 1.17}, 0.15),
     ({1: 1.02, 32: 1.02}, {1: 1.17, 32: 1.2}, 0.15),
+    ({2: 1.14, 16: 1.16}, {2: 1.21, 16: 1.24}, 0.07),
+    ({2: 1.13, 16: 1.17}, {2: 1.21, 16: 1.24}, 0.07),
+    ({4: 1.1, 8: 1.1}, {4: 1.19, 8: 1.2}, 0.09),
+    ({4: 1.1, 8: 1.1}, {4: 1.2, 8: 1.19}, 0.09),
 ])
-def test_worse_margin_of_either_weight(low_v, turnoff_v, margin):
+def test_worst_margin_of_every_weight(low_v, turnoff_v, margin):
+    low_v, turnoff_v = LOW_V | low_v, TURNOFF_V | turnoff_v
     values = srd_figures(*hand_traces(low_v, turnoff_v, SUPPLY_UA))
-    print(f"margins {values['margin_1_v']:.6g} V and {values['margin_32_v']:.6g} V")
+    print("margins " + ", ".join(f"{values[f'margin_{weight}_v']:.6g} V" for weight in WEIGHTS))
     assert values["level_margin_v"] == pytest.approx(margin, abs=1e-9)
-    for weight in srd_dc.WEIGHTS:
+    for weight in WEIGHTS:
         assert values[f"turnoff_{weight}_v"] == pytest.approx(turnoff_v[weight], abs=1e-9)
         assert values[f"off_leak_{weight}_pct"] == pytest.approx(
             0.1 * 10 ** ((low_v[weight] - turnoff_v[weight]) / 0.1), rel=1e-9)
@@ -236,12 +251,27 @@ def test_worse_margin_of_either_weight(low_v, turnoff_v, margin):
     ({1: (7.5, 1), 32: (9, 0.1)}, 9),
     ({1: (6, 0.5), 32: (3, 9.5)}, 9.5),
     ({1: (3, 9.5), 32: (6, 0.5)}, 9.5),
-    ({1: (0, 0), 32: (0, 0)}, 0),
+    ({4: (8.5, 0.2), 16: (0.3, 8.2)}, 8.5),
+    ({4: (0.3, 8.2), 16: (8.5, 0.2)}, 8.5),
+    ({2: (8, 0.1), 8: (7.9, 0.1)}, 8),
+    ({2: (7.9, 0.1), 8: (8, 0.1)}, 8),
+    ({weight: (0, 0) for weight in WEIGHTS}, 0),
 ])
-def test_worse_static_current_of_either_weight_and_state(supply_ua, worst):
-    values = srd_figures(*hand_traces(LOW_V, TURNOFF_V, supply_ua))
+def test_worst_static_current_of_every_weight_and_state(supply_ua, worst):
+    values = srd_figures(*hand_traces(LOW_V, TURNOFF_V, SUPPLY_UA | supply_ua))
     print(f"static {values['static_ua']:.6g} uA from {supply_ua}")
     assert values["static_ua"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("low_v, static, margin, current", [
+    ({8: 1.1301}, {16: (10.01, 0.9)}, 0.0999, 10.01),
+    ({8: 1.1299}, {16: (9.99, 0.9)}, 0.1001, 9.99),
+    ({1: 1.1001}, {2: (0.6, 10.01)}, 0.0999, 10.01),
+])
+def test_figures_around_the_limits(low_v, static, margin, current):
+    values = srd_figures(*hand_traces(LOW_V | low_v, TURNOFF_V, SUPPLY_UA | static))
+    assert values["level_margin_v"] == pytest.approx(margin, abs=1e-9)
+    assert values["static_ua"] == pytest.approx(current)
 
 
 def test_leak_is_a_share_of_the_pair_current_at_the_rail():
@@ -286,20 +316,46 @@ def test_bench_on_stand_ins(tmp_path, monkeypatch, capsys):
     assert "static_ua = 7.5\n" in output.out
 
 
-@pytest.mark.parametrize("low_v, printed", [(1.1001, "0.0999"), (1.0999, "0.1001")])
-def test_margin_around_the_limit(tmp_path, monkeypatch, capsys, low_v, printed):
-    ngspice.run(bench_deck(stand_in(low_v={1: low_v, 32: 1.0})), tmp_path, "srd_dc")
+@pytest.mark.parametrize("weight, low_v, printed", [(1, 1.1001, "0.0999"), (8, 1.1299, "0.1001"),
+                                                    (16, 1.1401, "0.0999")])
+def test_margin_around_the_limit(tmp_path, monkeypatch, capsys, weight, low_v, printed):
+    ngspice.run(bench_deck(stand_in(low_v=LOW_V | {weight: low_v})), tmp_path, "srd_dc")
     status, output = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert f"margin_1_v = {printed}\n" in output.out
+    assert f"margin_{weight}_v = {printed}\n" in output.out
     assert f"level_margin_v = {printed}\n" in output.out
 
 
+@pytest.mark.parametrize("weight, state, printed", [(4, 0, "10.01"), (32, 1, "10.01"), (2, 0, "9.99")])
+def test_static_current_around_the_limit(tmp_path, monkeypatch, capsys, weight, state, printed):
+    supply = list(SUPPLY_UA[weight])
+    supply[state] = float(printed)
+    ngspice.run(bench_deck(stand_in(supply_ua=SUPPLY_UA | {weight: tuple(supply)})), tmp_path, "srd_dc")
+    status, output = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert f"static_{('low', 'high')[state]}_{weight}_ua = {printed}\n" in output.out
+    assert f"static_ua = {printed}\n" in output.out
+
+
+def test_deck_is_written_by_its_script():
+    script = importlib.util.spec_from_file_location("make_srd_dc", ROOT / "benches" / "make_srd_dc.py")
+    module = importlib.util.module_from_spec(script)
+    script.loader.exec_module(module)
+    text = (ROOT / "benches" / "srd_dc.sp").read_text()
+    assert text == module.deck(), "benches/srd_dc.sp is stale; run benches/make_srd_dc.py"
+    for weight in WEIGHTS:
+        assert f" srd_{weight}\n" in text
+        assert f"it{weight} cs{weight} 0 {2.5 * weight:g}u\n" in text
+
+
 @pytest.mark.parametrize("changes, message", [
-    ({"supply_ua": {1: (6, 0.5), 32: (7.5, -2)}}, "i(vhigh32) is -2e-06 A, so the driver feeds"),
+    ({"supply_ua": SUPPLY_UA | {32: (7.5, -2)}}, "i(vhigh32) is -2e-06 A, so the driver feeds"),
+    ({"supply_ua": SUPPLY_UA | {4: (-3, 0.7)}}, "i(vlow4) is -3e-06 A, so the driver feeds"),
     ({"reversed_pair": True}, "1 LSB sweep: the off switch current is"),
-    ({"turnoff_v": {1: 1.2, 32: 1.6}}, "32 LSB sweep: the off switch carries at most 0.01"),
-    ({"turnoff_v": {1: 0.3, 32: 1.22}}, "1 LSB sweep: the off switch already carries 0.99"),
+    ({"turnoff_v": TURNOFF_V | {32: 1.6}}, "32 LSB sweep: the off switch carries at most 0.01"),
+    ({"turnoff_v": TURNOFF_V | {8: 1.6}}, "8 LSB sweep: the off switch carries at most 0.01"),
+    ({"turnoff_v": TURNOFF_V | {1: 0.3}}, "1 LSB sweep: the off switch already carries 0.99"),
+    ({"turnoff_v": TURNOFF_V | {16: 0.3}}, "16 LSB sweep: the off switch already carries 0.99"),
 ])
 def test_post_script_fails_on_a_bad_stand_in(tmp_path, monkeypatch, capsys, changes, message):
     ngspice.run(bench_deck(stand_in(**changes)), tmp_path, "srd_dc")
@@ -347,6 +403,7 @@ def test_post_script_fails_on_a_garbled_raw(bench_run, monkeypatch, capsys, raw,
 
 @pytest.mark.parametrize("raw, name", [
     (srd_dc.OP_RAW, "i(vlow1)"), (srd_dc.OP_RAW, "v(low32)"), (srd_dc.SWEEP_RAW, "i(vson32)"),
+    (srd_dc.OP_RAW, "i(voff4)"), (srd_dc.SWEEP_RAW, "i(vsoff16)"),
 ])
 def test_post_script_fails_on_nan(bench_run, monkeypatch, capsys, raw, name):
     spoil(bench_run / raw, name, math.nan)
@@ -360,6 +417,10 @@ def test_post_script_fails_on_nan(bench_run, monkeypatch, capsys, raw, name):
     (" i(vhigh1) ", " ", "i(vhigh1)"),
     (" i(voff32)\n", "\n", "i(voff32)"),
     (" i(vsoff1) ", " ", "i(vsoff1)"),
+    (" i(vlow2) ", " ", "i(vlow2)"),
+    (" v(low8) ", " ", "v(low8)"),
+    (" i(voff16) ", " ", "i(voff16)"),
+    (" i(vson4) ", " ", "i(vson4)"),
     ("write srd_dc_sweep.raw v(g) ", "write srd_dc_sweep.raw ", "v(g)"),
 ])
 def test_post_script_fails_without_a_trace(tmp_path, monkeypatch, capsys, old, new, name):

@@ -9,7 +9,10 @@ from penvane.measure.latch_tr import checked, crossing_time, supply_v, value_at
 from penvane.measure.raw import MeasureError, read_traces
 
 RAW = "driver_tr.raw"
-WEIGHTS = (1, 32)
+WEIGHTS = (1, 2, 4, 8, 16, 32)
+
+# Weight whose 50 % times the others are held to
+REFERENCE = 32
 
 # Full-scale swing of the output model, 637.5 uA into 500 ohm, and its 0.5 LSB band (V)
 FULL_SCALE_V = 637.5e-6 * 500
@@ -33,7 +36,7 @@ CASCODE_WINDOWS = ((9.5e-9, 20e-9), (29.5e-9, 40e-9))
 END_SLACK = 1e-12
 
 GATES = [f"v({gate}{weight})" for weight in WEIGHTS for gate in ("gp", "gn")]
-CASCODES = {1: ("v(xcell1.cs)", "v(xcell1.du)"), 32: ("v(xcell32.cs)", "v(xcell32.du)")}
+CASCODES = {weight: (f"v(xcell{weight}.cs)", f"v(xcell{weight}.du)") for weight in WEIGHTS}
 TRACES = (["time", "v(clk)"] + GATES + [f"v(model{weight})" for weight in WEIGHTS]
           + [name for pair in CASCODES.values() for name in pair])
 
@@ -126,26 +129,37 @@ def cascode_vds_min_v(time, cs, du, name):
     return min(float(span(time, difference, start, end, name)[1].min()) for start, end in CASCODE_WINDOWS)
 
 
+def skew(edges, reference):
+    """Signed 50 % time of one weight less the reference's, on the edge where it is larger (s)."""
+    return max((edge["halfway"] - other["halfway"] for edge, other in zip(edges, reference)), key=abs)
+
+
 def driver_figures(traces):
     """Every figure of the bench from its named traces."""
     time = traces["time"]
 
-    # Measure both edges of both weights
+    # Measure both edges of every weight
     edges = {weight: weight_edges(time, traces["v(clk)"], traces[f"v(model{weight})"], f"v(model{weight})")
              for weight in WEIGHTS}
     settle = {weight: max(edge["settle"] for edge in edges[weight]) for weight in WEIGHTS}
     latency = {weight: max(edge["latency"] for edge in edges[weight]) for weight in WEIGHTS}
-    skew = max(abs(one["halfway"] - many["halfway"]) for one, many in zip(edges[1], edges[32]))
+    skews = {weight: skew(edges[weight], edges[REFERENCE]) for weight in WEIGHTS if weight != REFERENCE}
 
     # Take the gate peak and the cascode headroom
     gate = gate_peak_v(time, {name: traces[name] for name in GATES})
     cascode = min(cascode_vds_min_v(time, traces[cs], traces[du], f"{cs} - {du}")
                   for cs, du in CASCODES.values())
 
-    return {"settle_ns": max(settle.values()) * 1e9,
-            "settle_1_ns": settle[1] * 1e9, "settle_32_ns": settle[32] * 1e9,
-            "latency_1_ns": latency[1] * 1e9, "latency_32_ns": latency[32] * 1e9,
-            "gate_peak_v": gate, "cascode_vds_min_v": cascode, "edge_skew_ps": skew * 1e12}
+    # Collect the worst figures, then those of each weight
+    figures = {"settle_ns": max(settle.values()) * 1e9}
+    figures |= {f"settle_{weight}_ns": settle[weight] * 1e9 for weight in WEIGHTS}
+    figures |= {f"latency_{weight}_ns": latency[weight] * 1e9 for weight in WEIGHTS}
+    figures |= {"gate_peak_v": gate, "cascode_vds_min_v": cascode,
+                "edge_skew_ps": max(abs(value) for value in skews.values()) * 1e12}
+
+    # Add zero to turn a skew of -0 into 0
+    figures |= {f"skew_{weight}_ps": value * 1e12 + 0.0 for weight, value in skews.items()}
+    return figures
 
 
 def main():

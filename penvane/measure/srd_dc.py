@@ -10,7 +10,7 @@ from penvane.measure.raw import MeasureError, read_traces
 
 OP_RAW = "srd_dc_op.raw"
 SWEEP_RAW = "srd_dc_sweep.raw"
-WEIGHTS = (1, 32)
+WEIGHTS = (1, 2, 4, 8, 16, 32)
 
 # Share of the pair's current that defines the turn-off point
 SHARE = 1e-3
@@ -131,12 +131,12 @@ def weight_figures(weight, op, sweep):
 
 
 def srd_figures(op, sweep):
-    """Every figure of both weights, then the worse static current and level margin."""
+    """Every figure of each weight, then the worst static current and level margin."""
     figures = {}
     for weight in WEIGHTS:
         figures |= weight_figures(weight, op, sweep)
 
-    # Take the worse weight and state
+    # Take the worst weight and the worse state
     figures["static_ua"] = max(figures[f"static_{state}_{weight}_ua"]
                                for weight in WEIGHTS for state in ("low", "high"))
     figures["level_margin_v"] = min(figures[f"margin_{weight}_v"] for weight in WEIGHTS)

@@ -188,9 +188,9 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `mirror_dc` | `ratio_error_pct` | 10 µA into `iref`, output swept from 0.5 V to the supply in 5 mV steps, largest of \|Iout × 4 / Iref − 1\| |
 | `cell_dc` | `rout_mohm`, `compliance_v` | On gate at the supply, off gate at 0.9 V. The output is swept from 0 V to the supply. The compliance is the lowest output from which the current stays within 0.1 % of its value at the supply. The output resistance is taken from an AC point at 1 Hz at the minimum output, 0.319 V below the supply. The bench also prints `cs_v`, `unit_drain_v`, `vcas_v` and `cascode_vds_v` at the minimum output |
 | `array_dc` | `systematic_error_lsb` | The four reference units in the cross take 10 µA from the supply with their drains on the gates, and every source drain is held at 0.35 V, with no mismatch. The figure is the largest deviation of a source from its weight times the mean unit, in LSB |
-| `srd_dc` | `static_ua`, `level_margin_v` | Each weight has one driver held low and one held high, each on its own supply ammeter, and the low driver holds the off switch of a switch pair whose other gate is at the rail, with an ideal tail of 2.5 µA or 80 µA. A second pair sweeps its off gate to find the turn-off point, where the off switch carries 0.1 % of the pair's current. `static_ua` is the larger supply current of the four drivers and `level_margin_v` the smaller margin of the two weights. The rows over the range run at −40 °C and 85 °C with 1.425 V and 1.575 V at every corner |
+| `srd_dc` | `static_ua`, `level_margin_v` | Each weight (1, 2, 4, 8, 16 and 32 LSB) has one driver held low and one held high, each on its own supply ammeter, and the low driver holds the off switch of the switch pair of its weight, whose other gate is at the rail, with an ideal tail of 2.5 µA times the weight. A second pair of each weight sweeps its off gate to find the turn-off point, where the off switch carries 0.1 % of the pair's current. `static_ua` is the largest supply current of the twelve drivers and `level_margin_v` the smallest margin of the six weights, and the figures of each weight are printed as well. The rows over the range run at −40 °C and 85 °C with 1.425 V and 1.575 V at every corner. `benches/make_srd_dc.py` writes the deck |
 | `latch_tr` | `hold_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. The bench also prints the skew between `q` and `qb`, the delay from the rising clock edge to each output, and the droop of the storage nodes over a 5 ns low clock phase. `benches/make_latch_tr.py` writes the deck |
-| `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | Each switch driver, clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA, feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worse edge and weight. `gate_peak_v` is the highest switch gate voltage, `cascode_vds_min_v` the lowest voltage across the output cascode through the edges, and `edge_skew_ps` the difference of the 50 % crossing times of the two weights |
+| `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | The switch driver of each weight (1, 2, 4, 8, 16 and 32 LSB), clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA (a gain of 255 over the weight), feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worst edge and weight, and `settle_W_ns` and `latency_W_ns` give each weight. `gate_peak_v` is the highest switch gate voltage and `cascode_vds_min_v` the lowest voltage across any output cascode through the edges. `skew_W_ps` is the 50 % time of weight W less that of 32 LSB on the edge where the difference is larger, positive when W is later, and `edge_skew_ps` the largest magnitude of them. `benches/make_driver_tr.py` writes the deck |
 | `decoder_tr` | `delay_ns`, `table_errors` | The code steps through 57 codes, 2 ns each, so that each of the 56 transitions between two codes happens once, with 50 ps input edges. Every decoder output and every binary-path output drives the data input of an extracted latch held transparent. `delay_ns` is the time from the first input's 50 % crossing to the last 50 % crossing of any output, the slowest transition. `table_errors` counts the outputs that do not read as the table's value (above 90 % or below 10 % of the supply) before the next edge. The five binary inputs follow `c`, and the bench also prints `binary_delay_ns` and `path_skew_ns`, the largest difference between a decoder delay and a binary-path delay. `benches/make_decoder_tr.py` writes the deck |
 | `linearity` | `dnl_untrimmed_lsb`, `inl_untrimmed_lsb`, `carry_error_lsb` | A command testbench (`python -m penvane.measure.linearity`) run once for each corner and mismatch sample. With the clock held high, so that the latches are transparent, one `.dc` sweeps a point index from 0 to 16. A behavioural source takes the code of each point from a table, and further behavioural sources make the eight data bits from the code. The sweep visits the 17 codes that the figures use in rising order, so that each point starts from the last: the cumulative codes 0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192 and 224, the carry codes 31, 63 and 127, and 255. Each output runs through a 0 V ammeter and 500 Ω to `vdda`. The twelve source currents are taken at the cumulative codes, the 256 outputs are built from them by superposition, and the direct values are used at the major-carry codes 31, 32, 63, 64, 127 and 128. DNL and INL use the endpoint line in units of the average LSB, and `carry_error_lsb` is the largest difference between the direct and the superposed outputs at the six carry codes. The endpoint line keeps the superposed full scale, so the figures equal those that the same method gives on a sweep of every code, and the direct output at code 255 is compared with it in `full_scale_check_lsb`. Three separate operating points (codes 37, 128 and 201) must lie within 0.25 LSB of the superposed outputs, or the run fails. The sweep runs in ngspice's own mode, because under `ngbehavior=hsa` the sweep at tt needs 4,079 Newton iterations instead of 2,282, and falls back to gmin stepping 16 times instead of 4. `tests/test_linearity_modes.py` shows that both modes give the same output currents within 10 ppm at one code, and `tests/test_linearity.py` that the 17-code figures of one mismatch sample at tt agree with those of a 256-code sweep within 0.001 LSB |
 | `sine` | `sfdr_db`, `sfdr_ideal_db`, `distortion_dbc`, `vcas_ripple_mv`, `idd_ma` | The clock runs at 100 MHz, high first, and each of the 64 codes of 7 sine cycles (round(127.5 + 124.4 sin(2π · 7n/64 + 0.0172))) is launched 2.5 ns after a falling edge. The run starts from the operating point of its first code, with one settling clock, and each output has 500 Ω to `vdda` and 1 pF to ground. The differential output is interpolated at 32 points a clock over the 64 clocks, and `sfdr_db` is taken over bins 1 to 32 with a rectangular window. `sfdr_ideal_db` is the same figure of the applied codes (60.35 dB). `distortion_dbc` is the largest spur of the record less the held codes through one pole, whose delay, pole, gain and offset are fitted by least squares and printed, against the record's fundamental. `vcas_ripple_mv` is the peak-to-peak of `vcas` over the 64 clocks, `vcas_settled_ripple_mv` the same at the end of each clock, and `idd_ma` the time average of the current from both supplies, loads included. `benches/make_sine.py` writes the deck, and `doc/trials/transient_cost.md` explains its transient set-up |
