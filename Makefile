@@ -32,8 +32,8 @@ views: netlists
 check-rings:
 	$(VENV_PYTHON) -m penvane.checks.ring build/gds
 
-# Run the four sizing procedures and write their reports to doc/sizing
-SIZING := unit_area cascode switch_timing gates
+# Run the sizing procedures and write their reports to doc/sizing
+SIZING := unit_area cascode switch_timing gates drivers
 sizing: $(VENV)/installed
 	@for procedure in $(SIZING); do \
 		$(VENV_PYTHON) -m penvane.sizing.$$procedure || exit 1; \

@@ -41,3 +41,19 @@ def test_reference_inverter_is_the_one_the_gate_report_chose():
     assert len(wn) == 1 and len(wp) == 1, "the report must give exactly one reference inverter"
     print(f"gates.md chose the reference inverter W_N = {wn[0]} um, W_P = {wp[0]} um")
     assert (REFERENCE_N, REFERENCE_P) == (float(wn[0]), float(wp[0]))
+
+
+def test_driver_sizes_are_the_ones_the_driver_report_chose():
+    from penvane.cells import SRDS
+    from penvane.cells.sizes import DRIVER_SIZES
+
+    text = (REPORTS / "drivers.md").read_text(encoding="utf-8")
+    section = text.split("\n## Chosen sizes\n", 1)[1].split("\n## ", 1)[0]
+    rows = re.findall(r"^\| (\d+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|", section, re.M)
+    chosen = {int(weight): tuple(float(value) for value in sizes) for weight, *sizes in rows}
+    print(f"drivers.md chose {chosen}")
+    assert sorted(chosen) == [1, 2, 4, 8, 16, 32], "the report must give one size for every weight"
+    assert DRIVER_SIZES == chosen
+    for weight, driver in SRDS.items():
+        drawn = (driver.pull_up_width, driver.pull_up_length, driver.accelerator_width, driver.accelerator_length)
+        assert drawn == chosen[weight], driver.name

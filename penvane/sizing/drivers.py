@@ -271,8 +271,7 @@ def table_rows(candidates, results, chosen=()):
     return rows
 
 
-def write_report(chosen, centred, results, corner_names, workers, folder=None):
-    report = Report("drivers", "Switch driver sizing")
+def write_report(report, chosen, centred, results, corner_names, workers, folder=None):
     base = reference()
     report.add(
         "Each weight of the DAC has its own swing-reduced driver, and every weight must hand its switch pair "
@@ -328,10 +327,11 @@ def write_report(chosen, centred, results, corner_names, workers, folder=None):
 
 
 def main(workers=WORKERS):
+    report = Report("drivers", "Switch driver sizing")
     chosen, centred, results, _ = size(workers=workers)
     for weight, candidate in sorted(chosen.items()):
         print(f"drivers: {weight} LSB {candidate.label()}, worst skew {worst_skew(results[candidate]):.1f} ps")
-    write_report(chosen, centred, results, [corner.name for corner in corners()], workers)
+    write_report(report, chosen, centred, results, [corner.name for corner in corners()], workers)
     return 0
 
 
