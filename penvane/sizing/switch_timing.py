@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from penvane.cells.sizes import DRIVER_SIZES
 from penvane.kit import Kit, KitError
 from penvane.measure.raw import MeasureError, read_traces
 from penvane.measure.switch_mc import rising_crossings
@@ -63,14 +64,17 @@ class Part:
     body: str
 
 
-# Swing-reduced driver of one switch gate
-DRIVER = (
-    Part("m2", "pfet_01v8", 3, 0.15, "out", "in", "vdd", "vdd"),
-    Part("ms", "nfet_01v8_lvt", 0.42, 0.15, "out", "in", "x", "0"),
-    Part("mb", "nfet_01v8_lvt", 0.42, 16, "x", "vdd", "0", "0"),
-    Part("m3", "nfet_03v3_nvt", 0.42, 0.9, "vdd", "vdd", "out", "0"),
-    Part("m5", "pfet_01v8_hvt", 1, 0.25, "out", "inbar", "0", "vdd"),
-)
+# Swing-reduced driver of one switch gate, with each weight's pull-up and accelerator from the driver procedure
+def driver(weight):
+    pull_up, pull_up_length, accelerator, accelerator_length = DRIVER_SIZES[weight]
+    return (
+        Part("m2", "pfet_01v8", pull_up, pull_up_length, "out", "in", "vdd", "vdd"),
+        Part("ms", "nfet_01v8_lvt", 0.42, 0.15, "out", "in", "x", "0"),
+        Part("mb", "nfet_01v8_lvt", 0.42, 16, "x", "vdd", "0", "0"),
+        Part("m3", "nfet_03v3_nvt", 0.42, 0.9, "vdd", "vdd", "out", "0"),
+        Part("m5", "pfet_01v8_hvt", accelerator, accelerator_length, "out", "inbar", "0", "vdd"),
+    )
+
 
 BENCH = """\
 switch timing of a {weight} LSB switch pair
@@ -270,14 +274,14 @@ def channel(name):
 
 def bench(weight, corner, analysis, header, driver_mismatch=True):
     width = switch_width(weight)
-    driver = "\n".join(instance(part.name, part.drain, part.gate, part.source, part.body,
-                                part.device, part.width, part.length) for part in DRIVER)
+    devices = "\n".join(instance(part.name, part.drain, part.gate, part.source, part.body,
+                                 part.device, part.width, part.length) for part in driver(weight))
 
     # Setting MC_MM_SWITCH=0 on the driver subcircuit hides the kit's global switch from the
     # devices inside it, so only the two switches draw mismatch
     mask = "" if driver_mismatch else " MC_MM_SWITCH=0"
     return BENCH.format(
-        weight=weight, header=header, vdd=corner.vdd, mask=mask, driver=driver,
+        weight=weight, header=header, vdd=corner.vdd, mask=mask, driver=devices,
         start=EDGE_START, end=EDGE_START + EDGE,
         switch_a=instance("a", "da", "ga", "cs", "0", SWITCH, width, LENGTH),
         switch_b=instance("b", "db", "gb", "cs", "0", SWITCH, width, LENGTH),
@@ -425,8 +429,9 @@ def nominal_edges(weights, corner, folder=FOLDER, workers=WORKERS, step=MAX_STEP
 
 
 def check_sizes(kit):
-    for part in DRIVER:
-        kit.check_size(part.device, part.width, part.length)
+    for weight in WEIGHTS:
+        for part in driver(weight):
+            kit.check_size(part.device, part.width, part.length)
     for weight in set(WEIGHTS) | set(DAC_SWITCHES):
         kit.check_size(SWITCH, switch_width(weight), LENGTH)
 
@@ -525,13 +530,17 @@ def write_report(report, corner, toxe, epsrox, cox, single, pair, edges, fine, f
         f"{OUTPUT_DROP} V below the supply by voltage sources. Each gate is driven by its own SRD, "
         "and the two SRDs get complementary inputs, stepped between 0 V and the supply with "
         f"{EDGE * 1e12:.0f} ps edges. Every run is at {corner.name} ({corner.vdd} V, "
-        f"{corner.temp:g} °C). The 32 LSB switch is driven by the same SRD as the 1 LSB switch, "
-        "although the plan scales M2 and M5 with the switch.",
+        f"{corner.temp:g} °C). Each weight's SRD has the pull-up M2 and accelerator M5 that the driver "
+        "procedure chose for it.",
         "",
     )
-    report.table(["Device", "Type", "W/L (µm)", "Drain", "Gate", "Source", "Body"],
-                 [[part.name.upper(), f"`{part.device}`", f"{part.width:g}/{part.length:g}",
-                   part.drain, part.gate, part.source, part.body] for part in DRIVER])
+    parts = {weight: driver(weight) for weight in WEIGHTS}
+    report.table(["Device", "Type"] + [f"W/L at {weight} LSB (µm)" for weight in WEIGHTS]
+                 + ["Drain", "Gate", "Source", "Body"],
+                 [[part.name.upper(), f"`{part.device}`"]
+                  + [f"{parts[weight][index].width:g}/{parts[weight][index].length:g}" for weight in WEIGHTS]
+                  + [part.drain, part.gate, part.source, part.body]
+                  for index, part in enumerate(parts[WEIGHTS[0]])])
     report.add(
         "In the SRD, `in` is the driver's own input, `inbar` is the input of the other driver "
         "and `x` is the node between MS and MB. Every drain and source has the "

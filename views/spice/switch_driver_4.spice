@@ -5,14 +5,14 @@ xp_mb p_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
 xp_m3_1 vdd vdd p_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
 xp_m3_2 p_h1 vdd p_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
 xp_m3_3 p_h2 vdd gp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
-xp_m2 gp qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2
+xp_m2 gp qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.21
 xp_m5 vss q gp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
 xn_ms gn q n_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 xn_mb n_x vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
 xn_m3_1 vdd vdd n_h1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
 xn_m3_2 n_h1 vdd n_h2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
 xn_m3_3 n_h2 vdd gn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
-xn_m2 gn q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2
+xn_m2 gn q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.21
 xn_m5 vss qb gn vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
 xl_idn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xl_icn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

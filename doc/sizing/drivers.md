@@ -1,18 +1,20 @@
 # Switch driver sizing
 
-This page is written by `python -m penvane.sizing.drivers` (part of `make sizing`), run on 2026-12-20 17:16 UTC with 4 workers in 0 s. Do not edit it by hand.
+This page is written by `python -m penvane.sizing.drivers` (part of `make sizing`), run on 2026-12-20 19:24 UTC with 5 workers in 655 s. Do not edit it by hand.
 
 Each weight of the DAC has its own swing-reduced driver, and every weight must hand its switch pair over within 20 ps of the 32 LSB weight. This procedure sizes the pull-up M2 and the accelerator M5 of the 1, 2, 4, 8 and 16 LSB drivers so that their output current turns over at the same moment as the 32 LSB driver's (3/0.15, 1/0.25), which keeps the sizes of the plan.
 
-Every candidate is simulated as it works in the DAC. The latch of the library drives the two drivers, each driver drives its gate of the switch pair, and the pair steers the real current cell of that weight (`current_cell_W`, its mirror and cascodes included), with no ideal tail. The cell's `outp` current, scaled by 255/W, feeds 500 Ω from the supply in parallel with 1.2 pF, as in the `driver_tr` testbench. The skew is the 50 % time of that output minus the 50 % time of the 32 LSB output in the same deck, for the falling (first) and the rising (second) output edge. The schematic netlists are used, so the wiring of the layout is not in these figures.
+Every candidate is simulated as it works in the DAC. The latch of the library drives the two drivers, each driver drives its gate of the switch pair, and the pair steers the real current cell of that weight (`current_cell_W`, its mirror and cascodes included), with no ideal tail. The cell's `outp` current, scaled by 255/W, feeds 500 Ω from the supply in parallel with 1.2 pF, as in the `driver_tr` testbench. The skew is the 50 % time of that output minus the 50 % time of the 32 LSB output in the same deck, for the falling (first) and the rising (second) output edge.
 
 ## Procedure
 
-1. For every weight and every shape (M2 width, M5 width and length), the M2 length is bisected on a 0.01 µm grid between 0.15 µm and 1 µm at tt, with a short stimulus of two edges, to bring the mean of the two edges' skews nearest zero.
-2. The centred shapes run at the six corners with the stimulus of `driver_tr`, and each weight keeps the shape with the smallest worst skew over the corners and edges. On a tie within 1 ps the smaller pull-up is kept, because it couples less of the latch's edges into the small gate.
-3. The kept shape's M2 length is stepped by -2, -1, +1, +2 grid steps at the six corners, and the candidate with the smallest worst skew is chosen.
+1. For every weight and every shape (M2 width, M5 width and length), the M2 length is bisected on a 0.01 µm grid between 0.15 µm and 1 µm at tt on the schematic, with a short stimulus of two edges, to bring the mean of the two edges' skews nearest zero.
+2. The centred shapes run on the schematic at the six corners with the stimulus of `driver_tr`, and each weight keeps the shape with the smallest worst skew over the corners and edges. On a tie within 1 ps the smaller pull-up is kept, because it couples less of the latch's edges into the small gate.
+3. The kept shape's M2 length is stepped by -4, -2, +0, +2, +4, +6 grid steps. Each step is drawn as a switch driver, and `signoff extract` extracts it with its wiring resistance and capacitance, together with the 32 LSB switch driver and the current cells. The extracted cells run at the six corners, and the step with the smallest worst skew is chosen.
 
-## Centred shapes
+The extractions are typical. The sign-off's own runs at the corners with high or low wiring may differ by a few picoseconds.
+
+## Centred shapes on the schematic
 
 Skew of the falling / rising edge at each corner. A negative skew means the weight is early.
 
@@ -22,7 +24,7 @@ Skew of the falling / rising edge at each corner. A negative skew means the weig
 | 1 | 0.84/0.47, 0.42/0.25 | -5.6 / +4.4 | -18.5 / -1.8 | -4.9 / -7.4 | +9.1 / +10.7 | -17.7 / -18.8 | -16.1 / +15.4 | 18.8 |  |
 | 1 | 1.5/0.31, 0.42/0.25 | -2.3 / -3.1 | -17.1 / -6.9 | -2.8 / -12.1 | +7.1 / +3.2 | -6.6 / -20.9 | -11.4 / +7.5 | 20.9 |  |
 | 1 | 1.5/0.37, 1/0.25 | -12.9 / +11.5 | -31.4 / +6.3 | -9.4 / +9.7 | -3.1 / +16.1 | -7.3 / -2.7 | -22.1 / +13.3 | 31.4 |  |
-| 1 | 3/0.21, 0.42/0.25 | -5.9 / +3.0 | -10.6 / +3.9 | -6.7 / +7.3 | +2.3 / +4.1 | +6.0 / -4.2 | -6.5 / +7.4 | 10.6 | chosen |
+| 1 | 3/0.21, 0.42/0.25 | -5.9 / +3.0 | -10.6 / +3.9 | -6.7 / +7.3 | +2.3 / +4.1 | +6.0 / -4.2 | -6.5 / +7.4 | 10.6 |  |
 | 1 | 3/0.23, 1/0.25 | -12.6 / +10.2 | -27.2 / +8.5 | -14.5 / +18.9 | -3.4 / +8.9 | +1.9 / +6.3 | -15.9 / +7.0 | 27.2 |  |
 | 2 | 0.42/0.82, 0.42/0.25 | -11.9 / +6.8 | +17.2 / +1.6 | +44.7 / -11.1 | -12.6 / +7.7 | +16.4 / -24.2 | -26.0 / +20.3 | 44.7 |  |
 | 2 | 0.84/0.48, 0.42/0.25 | -6.3 / +5.3 | -15.7 / +2.4 | -4.1 / -3.0 | +5.7 / +8.2 | -16.6 / -15.1 | -14.5 / +16.6 | 16.6 |  |
@@ -49,39 +51,47 @@ Skew of the falling / rising edge at each corner. A negative skew means the weig
 | 16 | 3/0.16, 0.42/0.25 | -2.8 / -0.2 | -5.7 / +1.2 | -4.7 / -3.7 | +0.7 / -0.9 | -0.5 / -6.6 | -2.9 / +2.9 | 6.6 |  |
 | 16 | 3/0.18, 1/0.25 | -7.6 / +7.7 | -16.5 / +8.7 | -7.0 / +12.6 | -2.3 / +7.1 | +1.8 / +7.3 | -9.8 / +5.6 | 16.5 |  |
 
-## Length steps of the kept shapes
+## Length steps on the extracted cells
 
 | Weight (LSB) | M2, M5 (W/L, µm) | tt (ps) | ss_hot (ps) | ss_cold (ps) | ff_cold (ps) | sf_cold (ps) | fs_hot (ps) | Worst (ps) |  |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 3/0.19, 0.42/0.25 | -11.1 / -3.7 | -18.2 / -4.1 | -13.0 / -2.8 | -2.8 / -0.8 | -0.4 / -13.1 | -11.0 / +1.7 | 18.2 |  |
-| 1 | 3/0.2, 0.42/0.25 | -8.5 / -0.4 | -14.5 / -0.4 | -9.8 / +2.4 | -0.1 / +1.8 | +2.9 / -8.6 | -8.7 / +4.6 | 14.5 |  |
-| 1 | 3/0.22, 0.42/0.25 | -3.2 / +6.5 | -6.7 / +7.9 | -3.8 / +11.6 | +4.5 / +6.4 | +8.9 / -0.0 | -4.4 / +10.1 | 11.6 |  |
-| 1 | 3/0.23, 0.42/0.25 | -0.6 / +10.5 | -2.9 / +11.6 | -1.0 / +15.5 | +6.5 / +8.9 | +11.5 / +3.8 | -2.2 / +12.6 | 15.5 |  |
-| 2 | 3/0.18, 0.42/0.25 | -12.5 / -4.1 | -20.6 / -3.8 | -13.1 / -3.6 | -4.2 / -2.8 | -1.3 / -12.8 | -12.6 / +1.1 | 20.6 |  |
-| 2 | 3/0.19, 0.42/0.25 | -9.7 / -0.7 | -17.3 / +0.1 | -9.2 / +1.6 | -1.4 / -0.0 | +2.4 / -8.3 | -10.3 / +4.1 | 17.3 |  |
-| 2 | 3/0.21, 0.42/0.25 | -4.3 / +6.4 | -9.4 / +8.3 | -2.7 / +11.6 | +3.5 / +5.0 | +9.1 / +0.5 | -5.8 / +9.8 | 11.6 | chosen |
-| 2 | 3/0.22, 0.42/0.25 | -1.6 / +10.2 | -5.5 / +12.1 | +0.3 / +16.0 | +5.7 / +7.8 | +12.1 / +4.6 | -3.6 / +12.3 | 16.0 |  |
-| 4 | 3/0.17, 0.42/0.25 | -13.1 / -4.2 | -21.5 / -4.1 | -12.3 / -5.3 | -5.0 / -3.5 | -2.1 / -12.5 | -13.2 / +0.6 | 21.5 |  |
-| 4 | 3/0.18, 0.42/0.25 | -10.1 / -0.5 | -17.7 / -0.0 | -8.6 / +0.2 | -2.0 / -0.4 | +2.0 / -7.8 | -10.8 / +3.8 | 17.7 |  |
-| 4 | 3/0.2, 0.42/0.25 | -4.4 / +6.7 | -10.0 / +8.1 | -1.0 / +10.6 | +3.3 / +5.2 | +9.4 / +1.1 | -6.1 / +9.5 | 10.6 | chosen |
-| 4 | 3/0.21, 0.42/0.25 | -1.5 / +10.3 | -6.0 / +12.0 | +2.4 / +15.5 | +5.6 / +8.2 | +12.8 / +5.4 | -3.8 / +12.2 | 15.5 |  |
-| 8 | 3/0.16, 0.42/0.25 | -11.6 / -4.4 | -19.0 / -4.3 | -11.2 / -7.6 | -4.8 / -4.3 | -3.7 / -12.3 | -11.6 / -0.1 | 19.0 |  |
-| 8 | 3/0.17, 0.42/0.25 | -8.3 / -0.6 | -14.8 / -0.2 | -7.0 / -2.0 | -1.7 / -1.0 | +0.8 / -7.4 | -9.0 / +3.0 | 14.8 |  |
-| 8 | 3/0.19, 0.42/0.25 | -2.1 / +6.6 | -6.6 / +8.1 | +1.1 / +8.6 | +3.9 / +5.5 | +8.8 / +1.8 | -4.0 / +8.8 | 8.8 | chosen |
-| 8 | 3/0.2, 0.42/0.25 | +0.9 / +10.3 | -2.5 / +12.1 | +4.8 / +13.9 | +6.5 / +8.8 | +12.4 / +6.2 | -1.6 / +11.6 | 13.9 |  |
-| 16 | 3/0.15, 0.42/0.25 | -6.2 / -3.9 | -10.2 / -3.1 | -9.4 / -9.2 | -2.1 / -4.1 | -5.0 / -11.5 | -5.6 / -0.1 | 11.5 |  |
-| 16 | 3/0.17, 0.42/0.25 | +0.7 / +3.4 | -1.2 / +5.4 | -0.4 / +1.7 | +3.7 / +2.5 | +3.7 / -2.0 | -0.1 / +5.9 | 5.9 | chosen |
-| 16 | 3/0.18, 0.42/0.25 | +4.0 / +7.0 | +3.4 / +9.6 | +3.7 / +7.0 | +6.5 / +5.8 | +7.7 / +2.6 | +2.6 / +8.8 | 9.6 |  |
+| 1 | 3/0.17, 0.42/0.25 | -8.1 / -9.8 | -20.5 / -19.9 | -6.0 / -25.0 | +9.9 / -5.7 | -23.6 / -34.3 | -8.8 / -2.6 | 34.3 |  |
+| 1 | 3/0.19, 0.42/0.25 | +2.1 / -1.3 | -10.0 / -10.9 | +7.1 / -14.3 | +19.5 / +2.4 | -11.3 / -24.7 | -1.6 / +4.3 | 24.7 | chosen |
+| 1 | 3/0.21, 0.42/0.25 | +11.3 / +6.9 | -0.3 / -2.0 | +18.6 / -4.4 | +28.8 / +10.4 | -0.1 / -15.6 | +5.4 / +11.1 | 28.8 |  |
+| 1 | 3/0.23, 0.42/0.25 | +19.9 / +15.1 | +9.1 / +6.8 | +29.2 / +5.1 | +37.2 / +18.0 | +10.4 / -6.9 | +12.1 / +18.0 | 37.2 |  |
+| 1 | 3/0.25, 0.42/0.25 | +28.1 / +23.0 | +18.0 / +15.3 | +38.9 / +14.3 | +45.0 / +25.5 | +20.3 / +1.7 | +18.6 / +24.9 | 45.0 |  |
+| 1 | 3/0.27, 0.42/0.25 | +36.4 / +30.8 | +27.1 / +23.7 | +49.3 / +23.4 | +52.6 / +32.9 | +30.0 / +9.9 | +25.2 / +31.7 | 52.6 |  |
+| 2 | 3/0.16, 0.42/0.25 | -19.3 / -18.7 | -31.1 / -28.5 | -23.1 / -36.2 | -3.6 / -14.3 | -36.1 / -40.8 | -18.2 / -11.9 | 40.8 |  |
+| 2 | 3/0.18, 0.42/0.25 | -9.5 / -10.5 | -20.3 / -19.5 | -11.0 / -26.0 | +5.8 / -6.7 | -24.1 / -31.4 | -10.8 / -5.3 | 31.4 |  |
+| 2 | 3/0.2, 0.42/0.25 | -0.4 / -2.7 | -10.6 / -10.9 | +0.8 / -16.2 | +14.2 / +0.6 | -13.3 / -22.6 | -4.0 / +1.1 | 22.6 |  |
+| 2 | 3/0.22, 0.42/0.25 | +7.8 / +5.0 | -1.5 / -2.4 | +11.0 / -7.0 | +22.0 / +7.7 | -3.4 / -14.2 | +2.5 / +7.7 | 22.0 | chosen |
+| 2 | 3/0.24, 0.42/0.25 | +15.6 / +12.6 | +7.5 / +5.9 | +20.3 / +2.0 | +29.1 / +14.7 | +5.9 / -6.0 | +8.8 / +14.3 | 29.1 |  |
+| 2 | 3/0.26, 0.42/0.25 | +23.2 / +19.9 | +16.1 / +14.0 | +29.9 / +10.6 | +35.7 / +21.4 | +15.0 / +1.9 | +15.0 / +20.6 | 35.7 |  |
+| 4 | 3/0.15, 0.42/0.25 | -23.6 / -22.8 | -34.3 / -33.0 | -29.2 / -41.8 | -9.0 / -18.7 | -40.9 / -45.0 | -21.2 / -16.0 | 45.0 |  |
+| 4 | 3/0.17, 0.42/0.25 | -13.2 / -14.7 | -23.1 / -23.8 | -16.1 / -31.2 | +0.8 / -11.2 | -28.2 / -35.3 | -13.5 / -9.3 | 35.3 |  |
+| 4 | 3/0.19, 0.42/0.25 | -3.9 / -6.7 | -12.8 / -15.1 | -4.2 / -21.2 | +9.4 / -3.8 | -17.2 / -26.3 | -6.4 / -2.8 | 26.3 |  |
+| 4 | 3/0.21, 0.42/0.25 | +4.6 / +0.9 | -3.5 / -6.5 | +6.5 / -11.8 | +17.3 / +3.2 | -6.9 / -17.7 | +0.1 / +3.7 | 17.7 | chosen |
+| 4 | 3/0.23, 0.42/0.25 | +12.5 / +8.6 | +5.7 / +1.8 | +16.2 / -2.8 | +24.5 / +10.2 | +2.6 / -9.5 | +6.5 / +10.3 | 24.5 |  |
+| 4 | 3/0.25, 0.42/0.25 | +20.0 / +15.9 | +14.3 / +10.1 | +25.3 / +6.0 | +31.3 / +16.9 | +11.8 / -1.3 | +12.7 / +16.7 | 31.3 |  |
+| 8 | 3/0.16, 0.42/0.25 | -12.0 / -15.3 | -18.6 / -23.9 | -16.3 / -30.9 | -0.3 / -11.7 | -26.7 / -33.8 | -10.7 / -10.2 | 33.8 |  |
+| 8 | 3/0.18, 0.42/0.25 | -2.4 / -7.1 | -7.9 / -14.7 | -4.5 / -20.7 | +8.6 / -4.1 | -15.2 / -24.4 | -3.5 / -3.5 | 24.4 |  |
+| 8 | 3/0.2, 0.42/0.25 | +6.3 / +0.6 | +1.8 / -6.0 | +7.1 / -10.9 | +16.5 / +3.0 | -4.5 / -15.6 | +3.2 / +3.0 | 16.5 | chosen |
+| 8 | 3/0.22, 0.42/0.25 | +14.3 / +8.3 | +11.0 / +2.5 | +17.2 / -1.6 | +23.8 / +10.0 | +5.3 / -7.2 | +9.6 / +9.6 | 23.8 |  |
+| 8 | 3/0.24, 0.42/0.25 | +21.9 / +15.7 | +19.9 / +10.8 | +26.8 / +7.3 | +30.6 / +16.8 | +14.9 / +1.1 | +15.8 / +16.1 | 30.6 |  |
+| 16 | 3/0.16, 0.42/0.25 | +0.7 / -8.7 | +0.3 / -13.7 | -6.1 / -21.2 | +7.4 / -5.5 | -14.4 / -23.2 | +2.7 / -4.4 | 23.2 |  |
+| 16 | 3/0.18, 0.42/0.25 | +9.7 / -0.6 | +10.9 / -4.4 | +5.6 / -10.9 | +15.6 / +1.9 | -3.0 / -13.8 | +9.8 / +2.3 | 15.6 | chosen |
+| 16 | 3/0.2, 0.42/0.25 | +18.0 / +7.2 | +20.5 / +4.4 | +16.8 / -1.2 | +23.0 / +9.0 | +7.5 / -5.0 | +16.2 / +9.0 | 23.0 |  |
+| 16 | 3/0.22, 0.42/0.25 | +25.8 / +14.8 | +29.8 / +13.0 | +27.1 / +8.1 | +29.8 / +15.8 | +17.7 / +3.5 | +22.5 / +15.5 | 29.8 |  |
 
 ## Chosen sizes
 
 | Weight (LSB) | M2 W (µm) | M2 L (µm) | M5 W (µm) | M5 L (µm) | Worst skew (ps) | Worst settling (ns) | Worst latency (ns) |
 |---|---|---|---|---|---|---|---|
-| 1 | 3.0 | 0.21 | 0.42 | 0.25 | 10.6 | 4.35 | 0.759 |
-| 2 | 3.0 | 0.21 | 0.42 | 0.25 | 11.6 | 4.38 | 0.763 |
-| 4 | 3.0 | 0.2 | 0.42 | 0.25 | 10.6 | 4.40 | 0.762 |
-| 8 | 3.0 | 0.19 | 0.42 | 0.25 | 8.8 | 4.41 | 0.760 |
-| 16 | 3.0 | 0.17 | 0.42 | 0.25 | 5.9 | 4.37 | 0.753 |
-| 32 | 3.0 | 0.15 | 1.0 | 0.25 | 0 (reference) | 4.15 | 0.754 |
+| 1 | 3.0 | 0.19 | 0.42 | 0.25 | 24.7 | 17.25 | 1.304 |
+| 2 | 3.0 | 0.22 | 0.42 | 0.25 | 22.0 | 17.25 | 1.308 |
+| 4 | 3.0 | 0.21 | 0.42 | 0.25 | 17.7 | 17.24 | 1.304 |
+| 8 | 3.0 | 0.2 | 0.42 | 0.25 | 16.5 | 17.19 | 1.304 |
+| 16 | 3.0 | 0.18 | 0.42 | 0.25 | 15.6 | 14.71 | 1.303 |
+| 32 | 3.0 | 0.15 | 1.0 | 0.25 | 0 (reference) | 4.92 | 1.297 |
 
-Settling is taken as in `driver_tr`, to 0.5 LSB of full scale from the band exit, and latency from the clock's rising edge to the output's 50 % point, the worst of the two edges and six corners. `penvane/cells/sizes.py` holds the chosen sizes in `DRIVER_SIZES`.
+The figures of this table are from the extracted cells. Settling is taken as in `driver_tr`, to 0.5 LSB of full scale from the band exit, and latency from the clock's rising edge to the output's 50 % point, the worst of the two edges and six corners. `penvane/cells/sizes.py` holds the chosen sizes in `DRIVER_SIZES`.
