@@ -1,10 +1,15 @@
 # Switch driver sizing
+import re
+import shutil
+import subprocess
 import sys
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from penvane.cells.current_cell import CURRENT_CELLS
 from penvane.cells.driver import LATCH, WEIGHTS, srd_for, switch_driver_for
+from penvane.build import write_layout, write_netlist
 from penvane.cells.sizes import DRIVER_SIZES
 from penvane.kit import Kit
 from penvane.measure.driver_tr import weight_edges
@@ -31,8 +36,19 @@ LONGEST = 1.0
 SHAPES = ((3.0, 1.0, 0.25), (3.0, 0.42, 0.25), (1.5, 1.0, 0.25), (1.5, 0.42, 0.25), (0.84, 0.42, 0.25),
           (0.42, 0.42, 0.25))
 
-# Steps of the pull-up length tried either side of the centred one (grid steps)
-NEIGHBOURS = (-2, -1, 1, 2)
+# Steps of the pull-up length tried on the extracted cells, from the length chosen on the schematic (grid steps)
+STEPS = (-4, -2, 0, 2, 4, 6)
+
+# Private library configuration for signoff extract, with the project's locked limits
+EXTRACT_CONFIG = """\
+include = "signoff/cells.limits.toml"
+
+[library]
+cells = [{cells}]
+layout = "{folder}/gds/{{cell}}.gds"
+schematic = "{folder}/spice/{{cell}}.spice"
+parasitics = "rc"
+"""
 
 # Candidates in one deck besides the reference
 CHUNK = 16
@@ -71,14 +87,24 @@ def reference():
     return Candidate(REFERENCE, DRIVER_SIZES[REFERENCE])
 
 
-def deck(corner, candidates, full=False, latch=LATCH):
-    """One transient of every candidate, each with its own switch driver, current cell and output model."""
+def candidate_driver(candidate, latch=LATCH):
+    """The switch driver of one candidate, named after it."""
+    driver = switch_driver_for(candidate.weight, srd_for(candidate.weight, candidate.sizes), latch)
+    return replace(driver, name=f"sd_{candidate.tag}")
+
+
+def deck(corner, candidates, full=False, latch=LATCH, netlists=None):
+    """One transient of every candidate, each with its own switch driver, current cell and output model.
+
+    netlists maps a cell name to the netlist that replaces its schematic, such as its extraction.
+    """
+    netlists = netlists or {}
     cells = {}
     for candidate in candidates:
-        driver = switch_driver_for(candidate.weight, srd_for(candidate.weight, candidate.sizes), latch)
-        cells[candidate.tag] = driver.spice().replace(driver.name, f"sd_{candidate.tag}")
+        driver = candidate_driver(candidate, latch)
+        cells[driver.name] = netlists.get(driver.name) or driver.spice()
         cell = CURRENT_CELLS[candidate.weight]
-        cells.setdefault(cell.name, cell.spice())
+        cells.setdefault(cell.name, netlists.get(cell.name) or cell.spice())
 
     lines = [f"drivers: switch driver sizing at {corner.name}", Kit().header(corner.process, corner.temp),
              f".param vdd={corner.vdd}", "", "* Solve with KLU, which runs the many cells faster", ".option klu", ""]
@@ -91,7 +117,7 @@ def deck(corner, candidates, full=False, latch=LATCH):
     for index, candidate in enumerate(candidates):
         gain = FULL_SCALE_LSB / candidate.weight
         lines += [f"* {candidate.weight} LSB, {candidate.label()}",
-                  f"xd{index} d clk gp{index} gn{index} vdd 0 sd_{candidate.tag}",
+                  f"xd{index} d clk gp{index} gn{index} vdd 0 {candidate_driver(candidate, latch).name}",
                   f"xc{index} outp{index} outn{index} gp{index} gn{index} ref{index} vdd 0 "
                   f"{CURRENT_CELLS[candidate.weight].name}",
                   f"iref{index} vdd ref{index} {IREF:g}",
@@ -136,12 +162,12 @@ def measure(folder, candidates, full=False):
     return found
 
 
-def simulate(corner_list, candidates, folder=FOLDER, full=False, workers=WORKERS):
+def simulate(corner_list, candidates, folder=FOLDER, full=False, workers=WORKERS, netlists=None):
     """Edges of every candidate at every corner with the reference in every deck, as skews from it (ps)."""
     base = reference()
     rest = [candidate for candidate in dict.fromkeys(candidates) if candidate != base]
     groups = [[base] + rest[start:start + CHUNK] for start in range(0, max(len(rest), 1), CHUNK)]
-    jobs = [(f"{corner.name}_{index}", deck(corner, group, full)) for corner in corner_list
+    jobs = [(f"{corner.name}_{index}", deck(corner, group, full, netlists=netlists)) for corner in corner_list
             for index, group in enumerate(groups)]
     run_all(jobs, folder, workers)
 
@@ -232,33 +258,75 @@ def best(candidates, results):
     return ranked[0]
 
 
+def extract(cells, folder, workers=WORKERS):
+    """Extracted netlists of drawn cells by name, from signoff extract on a private library of them."""
+    folder = Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        list(pool.map(lambda cell: (write_netlist(cell, folder), write_layout(cell, folder)), cells))
+
+    # Extract them all in one run of signoff, from the project's root
+    config = folder / "cells.toml"
+    config.write_text(EXTRACT_CONFIG.format(cells=", ".join(f'"{cell.name}"' for cell in cells),
+                                            folder=folder.relative_to(ROOT).as_posix()))
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise MeasureError("signoff is not on PATH, so the candidates cannot be extracted")
+    command = [signoff, "extract", str(config.relative_to(ROOT)), *(cell.name for cell in cells),
+               "--to", str(folder / "extracted")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"signoff extract failed with {result.returncode}; see {folder / 'extract.log'}")
+
+    # Check each extraction's ports against the schematic's
+    netlists = {}
+    for cell in cells:
+        path = folder / "extracted" / f"{cell.name}.spice"
+        if not path.is_file():
+            raise MeasureError(f"signoff extract wrote no {path.name}; see {folder / 'extract.log'}")
+        text = path.read_text()
+        header = re.search(rf"^\.subckt {cell.name} (.*)$", text, re.M | re.I)
+        if not header or header.group(1).split() != list(cell.ports):
+            raise MeasureError(f"{path.name} does not define {cell.name} with the ports {' '.join(cell.ports)}")
+        netlists[cell.name] = text
+    return netlists
+
+
 def size(weights=tuple(weight for weight in WEIGHTS if weight != REFERENCE), folder=FOLDER, workers=WORKERS):
     """Sizes of every weight's driver and the figures behind the choice."""
+    folder = Path(folder)
     corner_list = corners()
     nominal = next(corner for corner in corner_list if corner.name == "tt")
 
     # Centre each shape at tt on the short run
-    centred, search = centre_lengths(nominal, weights, Path(folder) / "centre", workers)
+    centred, search = centre_lengths(nominal, weights, folder / "centre", workers)
     print(f"drivers: centred {len(centred)} shapes at tt", flush=True)
 
-    # Run the centred shapes at every corner, then step the best shape's length against its spread
-    results = simulate(corner_list, list(centred.values()), Path(folder) / "corners", full=True, workers=workers)
-    chosen_shapes = {weight: best([centred[(weight, shape)] for shape in SHAPES], results) for weight in weights}
-    print("drivers: shapes chosen, " + ", ".join(f"{weight} LSB {candidate.label()}"
-                                                 for weight, candidate in chosen_shapes.items()), flush=True)
-    neighbours = []
-    for candidate in chosen_shapes.values():
+    # Run the centred shapes at every corner and keep each weight's best shape
+    results = simulate(corner_list, list(centred.values()), folder / "corners", full=True, workers=workers)
+    shapes = {weight: best([centred[(weight, shape)] for shape in SHAPES], results) for weight in weights}
+    print("drivers: shapes kept on the schematic, " + ", ".join(
+        f"{weight} LSB {candidate.label()}" for weight, candidate in shapes.items()), flush=True)
+
+    # Step each kept shape's length on the extracted cells at every corner
+    steps = []
+    for candidate in shapes.values():
         pull_up, length, accelerator, accelerator_length = candidate.sizes
-        for step in NEIGHBOURS:
+        for step in STEPS:
             shifted = on_grid(length + step * LENGTH_GRID)
             if SHORTEST <= shifted <= LONGEST:
-                neighbours.append(Candidate(candidate.weight, (pull_up, shifted, accelerator, accelerator_length)))
-    results.update(simulate(corner_list, neighbours, Path(folder) / "neighbours", full=True, workers=workers))
-    chosen = {}
-    for weight, candidate in chosen_shapes.items():
-        family = [candidate] + [other for other in neighbours if other.weight == weight]
-        chosen[weight] = best(family, results)
-    return chosen, centred, results, search
+                steps.append(Candidate(candidate.weight, (pull_up, shifted, accelerator, accelerator_length)))
+    base = reference()
+    drawn = [candidate_driver(candidate) for candidate in [base] + steps]
+    drawn += [CURRENT_CELLS[weight] for weight in (*weights, REFERENCE)]
+    netlists = extract(drawn, folder / "extraction", workers)
+    print(f"drivers: extracted {len(drawn)} cells", flush=True)
+    extracted = simulate(corner_list, steps, folder / "extracted", full=True, workers=workers, netlists=netlists)
+    chosen = {weight: best([candidate for candidate in steps if candidate.weight == weight], extracted)
+              for weight in weights}
+    return chosen, centred, results, extracted
 
 
 def table_rows(candidates, results, chosen=()):
@@ -271,7 +339,7 @@ def table_rows(candidates, results, chosen=()):
     return rows
 
 
-def write_report(report, chosen, centred, results, corner_names, workers, folder=None):
+def write_report(report, chosen, centred, results, extracted, corner_names, workers, folder=None):
     base = reference()
     report.add(
         "Each weight of the DAC has its own swing-reduced driver, and every weight must hand its switch pair "
@@ -283,55 +351,59 @@ def write_report(report, chosen, centred, results, corner_names, workers, folder
         "weight (`current_cell_W`, its mirror and cascodes included), with no ideal tail. The cell's `outp` "
         "current, scaled by 255/W, feeds 500 Ω from the supply in parallel with 1.2 pF, as in the `driver_tr` "
         "testbench. The skew is the 50 % time of that output minus the 50 % time of the 32 LSB output in the "
-        "same deck, for the falling (first) and the rising (second) output edge. The schematic netlists are "
-        "used, so the wiring of the layout is not in these figures.", "",
+        "same deck, for the falling (first) and the rising (second) output edge.", "",
         "## Procedure", "",
         "1. For every weight and every shape (M2 width, M5 width and length), the M2 length is bisected on a "
-        f"{LENGTH_GRID:g} µm grid between {SHORTEST:g} µm and {LONGEST:g} µm at tt, with a short stimulus of "
-        "two edges, to bring the mean of the two edges' skews nearest zero.",
-        "2. The centred shapes run at the six corners with the stimulus of `driver_tr`, and each weight keeps the "
-        "shape with the smallest worst skew over the corners and edges. On a tie within 1 ps the smaller "
-        "pull-up is kept, because it couples less of the latch's edges into the small gate.",
-        f"3. The kept shape's M2 length is stepped by {', '.join(f'{step:+d}' for step in NEIGHBOURS)} grid "
-        "steps at the six corners, and the candidate with the smallest worst skew is chosen.", "")
+        f"{LENGTH_GRID:g} µm grid between {SHORTEST:g} µm and {LONGEST:g} µm at tt on the schematic, with a "
+        "short stimulus of two edges, to bring the mean of the two edges' skews nearest zero.",
+        "2. The centred shapes run on the schematic at the six corners with the stimulus of `driver_tr`, and "
+        "each weight keeps the shape with the smallest worst skew over the corners and edges. On a tie within "
+        "1 ps the smaller pull-up is kept, because it couples less of the latch's edges into the small gate.",
+        f"3. The kept shape's M2 length is stepped by {', '.join(f'{step:+d}' for step in STEPS)} grid steps. "
+        "Each step is drawn as a switch driver, and `signoff extract` extracts it with its wiring resistance "
+        "and capacitance, together with the 32 LSB switch driver and the current cells. The extracted cells "
+        "run at the six corners, and the step with the smallest worst skew is chosen.", "",
+        "The extractions are typical. The sign-off's own runs at the corners with high or low wiring may "
+        "differ by a few picoseconds.", "")
 
     header = ["Weight (LSB)", "M2, M5 (W/L, µm)"] + [f"{name} (ps)" for name in corner_names] + ["Worst (ps)", ""]
-    report.add("## Centred shapes", "",
+    report.add("## Centred shapes on the schematic", "",
                "Skew of the falling / rising edge at each corner. A negative skew means the weight is early.", "")
     report.table(header, table_rows(sorted(centred.values(), key=lambda item: (item.weight, item.sizes)),
-                                    results, chosen.values()))
-    neighbours = [candidate for candidate in results if candidate.weight in chosen and candidate not in
-                  centred.values() and candidate != base]
-    report.add("## Length steps of the kept shapes", "")
-    report.table(header, table_rows(sorted(neighbours, key=lambda item: (item.weight, item.sizes)), results,
+                                    results))
+    steps = [candidate for candidate in extracted if candidate != base]
+    report.add("## Length steps on the extracted cells", "")
+    report.table(header, table_rows(sorted(steps, key=lambda item: (item.weight, item.sizes)), extracted,
                                     chosen.values()))
 
-    # Chosen sizes with their settling and latency
+    # Chosen sizes with their extracted settling and latency
     report.add("## Chosen sizes", "")
     rows = []
     for weight, candidate in sorted(chosen.items()):
-        record = results[candidate]
+        record = extracted[candidate]
         settle = max(max(entry["settle"]) for entry in record.values())
         latency = max(max(entry["latency"]) for entry in record.values())
         rows.append([weight, *candidate.sizes, f"{worst_skew(record):.1f}", f"{settle:.2f}", f"{latency:.3f}"])
-    record = results[base]
+    record = extracted[base]
     rows.append([REFERENCE, *base.sizes, "0 (reference)",
                  f"{max(max(entry['settle']) for entry in record.values()):.2f}",
                  f"{max(max(entry['latency']) for entry in record.values()):.3f}"])
     report.table(["Weight (LSB)", "M2 W (µm)", "M2 L (µm)", "M5 W (µm)", "M5 L (µm)", "Worst skew (ps)",
                   "Worst settling (ns)", "Worst latency (ns)"], rows)
-    report.add("Settling is taken as in `driver_tr`, to 0.5 LSB of full scale from the band exit, and latency "
-               "from the clock's rising edge to the output's 50 % point, the worst of the two edges and six "
-               "corners. `penvane/cells/sizes.py` holds the chosen sizes in `DRIVER_SIZES`.", "")
+    report.add("The figures of this table are from the extracted cells. Settling is taken as in `driver_tr`, to "
+               "0.5 LSB of full scale from the band exit, and latency from the clock's rising edge to the "
+               "output's 50 % point, the worst of the two edges and six corners. `penvane/cells/sizes.py` holds "
+               "the chosen sizes in `DRIVER_SIZES`.", "")
     return report.write(folder) if folder else report.write(workers=workers)
 
 
 def main(workers=WORKERS):
     report = Report("drivers", "Switch driver sizing")
-    chosen, centred, results, _ = size(workers=workers)
+    chosen, centred, results, extracted = size(workers=workers)
     for weight, candidate in sorted(chosen.items()):
-        print(f"drivers: {weight} LSB {candidate.label()}, worst skew {worst_skew(results[candidate]):.1f} ps")
-    write_report(report, chosen, centred, results, [corner.name for corner in corners()], workers)
+        print(f"drivers: {weight} LSB {candidate.label()}, worst extracted skew "
+              f"{worst_skew(extracted[candidate]):.1f} ps", flush=True)
+    write_report(report, chosen, centred, results, extracted, [corner.name for corner in corners()], workers)
     return 0
 
 
