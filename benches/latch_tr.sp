@@ -1,4 +1,4 @@
-latch_tr: dynamic latch hold time, output skew, delay and droop
+latch_tr: dynamic latch hold time, output skew into the 1 LSB and 32 LSB drivers, delay and droop
 * Written by benches/make_latch_tr.py; change that script and run it again rather than editing here.
 * The clock is high from 0 to 5 ns and from 10 ns to 15 ns, and so on, with its falling 50 % point
 * at 5.025 ns. Hold instance k keeps d until 5.025 ns plus its offset, and must then keep the value
@@ -10,11 +10,26 @@ latch_tr: dynamic latch hold time, output skew, delay and droop
 vsup vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 
-* Nominal latch, data launched 2.5 ns after the falling edges
+* Nominal latches, data launched 2.5 ns after the falling edges
 vd d 0 pwl(0 0 7.5n 0 7.52n {vdd} 17.5n {vdd} 17.52n 0)
-xnom d clk q qb vdd 0 latch
-cq q 0 8f
-cqb qb 0 8f
+
+* 1 LSB latch, drivers and cell
+xnom1 d clk q_1 qb_1 vdd 0 latch
+xsrdp1 qb_1 q_1 gp_1 vdd 0 srd_1
+xsrdn1 q_1 qb_1 gn_1 vdd 0 srd_1
+xcell1 outp_1 outn_1 gp_1 gn_1 ref_1 vdd 0 current_cell
+iref1 vdd ref_1 1e-05
+voutp1 outp_1 0 {vdd-0.16}
+voutn1 outn_1 0 {vdd-0.16}
+
+* 32 LSB latch, drivers and cell
+xnom32 d clk q_32 qb_32 vdd 0 latch
+xsrdp32 qb_32 q_32 gp_32 vdd 0 srd_32
+xsrdn32 q_32 qb_32 gn_32 vdd 0 srd_32
+xcell32 outp_32 outn_32 gp_32 gn_32 ref_32 vdd 0 current_cell_32
+iref32 vdd ref_32 1e-05
+voutp32 outp_32 0 {vdd-0.16}
+voutn32 outn_32 0 {vdd-0.16}
 
 * Hold instances
 vda0 da0 0 pwl(0 {vdd} 4.825000e-09 {vdd} 4.845000e-09 0)
@@ -65,6 +80,6 @@ xhb10 db10 clk qb10 qnb10 vdd 0 latch
 .control
 set num_threads=1
 tran 10p 23n
-write latch_tr.raw v(clk) v(d) v(q) v(qb) v(xnom.s1) v(xnom.s2) v(qa0) v(qna0) v(qb0) v(qnb0) v(qa1) v(qna1) v(qb1) v(qnb1) v(qa2) v(qna2) v(qb2) v(qnb2) v(qa3) v(qna3) v(qb3) v(qnb3) v(qa4) v(qna4) v(qb4) v(qnb4) v(qa5) v(qna5) v(qb5) v(qnb5) v(qa6) v(qna6) v(qb6) v(qnb6) v(qa7) v(qna7) v(qb7) v(qnb7) v(qa8) v(qna8) v(qb8) v(qnb8) v(qa9) v(qna9) v(qb9) v(qnb9) v(qa10) v(qna10) v(qb10) v(qnb10)
+write latch_tr.raw v(clk) v(d) v(q_1) v(qb_1) v(q_32) v(qb_32) v(xnom1.s1) v(xnom1.s2) v(xnom32.s1) v(xnom32.s2) v(qa0) v(qna0) v(qb0) v(qnb0) v(qa1) v(qna1) v(qb1) v(qnb1) v(qa2) v(qna2) v(qb2) v(qnb2) v(qa3) v(qna3) v(qb3) v(qnb3) v(qa4) v(qna4) v(qb4) v(qnb4) v(qa5) v(qna5) v(qb5) v(qnb5) v(qa6) v(qna6) v(qb6) v(qnb6) v(qa7) v(qna7) v(qb7) v(qnb7) v(qa8) v(qna8) v(qb8) v(qnb8) v(qa9) v(qna9) v(qb9) v(qnb9) v(qa10) v(qna10) v(qb10) v(qnb10)
 .endc
 .end

@@ -304,14 +304,20 @@ it.
      - Ms, Mb and M3 sit at the minimum width, and M2 reaches it at 4 LSB and
        M5 at 8 LSB, so a 1 LSB driver switched its gate 33 ps sooner than the
        32 LSB driver at half current at ss_hot.
-     - Not fixed yet. Every driver keeps its 32 LSB sizes. Pads of dummy
-       unit switches on the small switch gates (the ``pads`` parameter of
-       ``switch_pair``) matched the weights within 2.5 ps with an ideal tail,
+     - Each weight has a driver of its own (``srd_1`` to ``srd_32``), whose
+       M2 and M5 the driver procedure sizes by simulation into the real
+       current cell of that weight. Pads of dummy unit switches on the small
+       switch gates matched the weights within 2.5 ps with an ideal tail,
        but loaded the 1 LSB common source of the real cell so that it
        settled in 10 ns to 18 ns, so they are not used.
-     - ``doc/trials/srd_fall.md`` records the attempts. The ``driver_tr``
-       row ``driver_edge_skew`` runs on the extracted switch drivers and
-       current cells and stays open at 31 ps to 126 ps.
+     - ``doc/sizing/drivers.md`` gives the sizes and
+       ``doc/trials/driver_skew.md`` the attempts.
+       ``tests/test_sizing_drivers.py`` compares one of the procedure's
+       delays with a second simulation, and ``tests/test_sizes.py`` checks
+       that the drawn drivers have the sizes that the report chose. The
+       ``driver_tr`` row ``driver_edge_skew`` runs every weight on the
+       extracted switch drivers and current cells and stays open at
+       14.7 ps to 24.6 ps (1 LSB at ff_cold), from 14 ps to 62 ps before.
    * - R18. The latch's late complementary output breaks both switches
      - Moderate
      - A latch of a transmission gate and an inverter delivers its
@@ -323,17 +329,18 @@ it.
      - Both latch outputs come from a transmission gate and an inverter of
        equal sizes, the complement through an input inverter that switches
        while the latch is closed.
-     - Not met yet. ``tests/test_latch.py`` checks the matched paths, and
-       ``latch_tr`` prints the skew between ``q`` and ``qb`` at every corner
-       on the extracted latch. The rising storage node still lags the
-       falling one, because the p-channel half of its transmission gate
-       turns on an inverter delay after the n-channel half. The extracted
-       latch switched its outputs 180 ps apart at tt in its first one-row
-       layout. With its p-channel devices in a row over a shared channel and
-       0.84 µm p-channel transmission gates, the skew is 62 ps at tt and
-       200 ps at ss_cold. ``tests/test_latch_tr.py`` lists the miss on the
-       schematic (72 ps at tt), and ``driver_tr`` row ``driver_cascode_vds``
-       stays open.
+     - Not met at two corners. ``tests/test_latch.py`` checks the matched
+       paths, and ``latch_tr`` runs the extracted latch into the drivers of
+       1 LSB and 32 LSB and prints the worse skew between ``q`` and ``qb`` at
+       every corner. The first drawn latch switched its outputs 62 ps apart
+       at tt and 200 ps apart at ss_cold, because the rising storage node
+       lagged through the p-channel half of its transmission gate.
+       Cross-coupled p-channel keepers on the storage nodes and a
+       cross-coupled inverter pair between the outputs bring the skew to
+       5.1 ps to 24.5 ps, over 20 ps at fs_hot and sf_cold
+       (``doc/trials/driver_skew.md``, attempt 4), and
+       ``tests/test_latch_tr.py`` checks the schematic at tt. The
+       ``driver_tr`` row ``driver_cascode_vds`` is met at 0.157 V or more.
 
    * - R19. The extracted DAC does not fit the CI's budget
      - Serious
@@ -437,16 +444,20 @@ it.
        0.625 mV, so ``driver_settling`` reads 17 ns. In the whole DAC the
        kicks add by each source's real weight.
      - None to the row, which holds every weight to the same share of the
-       band. Each binary source gets its own scaled driver, whose smaller
-       pull-up couples less of the edges into the small gate. The DAC's
-       ``step`` testbench gives the figure that the specification judges.
+       band. Each binary source has its own driver, but the sizing kept a
+       full-width pull-up at every weight, because a narrower one put the
+       small weights early. The DAC's ``step`` testbench gives the figure
+       that the specification judges.
      - The ``step`` testbench prints ``settle_ns`` on the DAC's differential
        output at every corner (row ``settling``), and the excursions after
        settling at the next falling clock edge, rising clock edge and data
        edge. On the schematic ``settle_ns`` is 3.39 ns to 3.50 ns, and the
        kicks at the rising clock edge and the data edge stay below
        0.025 mV against a band of 1.25 mV. The row ``driver_settling``
-       stays open until each weight has its own driver.
+       stays open at 14.1 ns to 17.0 ns for 1 LSB to 16 LSB after three
+       attempts (``doc/trials/driver_skew.md``). The kicks come through the
+       on gate, which the latch's output edges move by ±5 mV, and a gate
+       load of 8 µm on the 1 LSB gates left them as they were.
    * - R25. The CI does not close once the sine is added
      - Serious
      - The last two CI runs took 43.4 and 35.8 minutes on two cores, 27.4 of
@@ -476,10 +487,15 @@ it.
        its whole load: the latch output, its own input, its switch gate, its
        gate line and the real current cell. ``latch_tr`` runs the latch into
        the drivers of the smallest and the largest weight.
-     - Not built yet. ``driver_edge_skew`` over every weight,
-       ``latch_output_skew`` at both loads and ``section_gate_skew`` on the
-       drawn sections come with the drivers of each weight and the digital
-       section.
+     - ``penvane/sizing/drivers.py`` sizes every weight with the latch, both
+       drivers and the real current cell of that weight, first on the
+       schematic and last on the cells extracted by ``signoff extract``.
+       With the real cell every weight came out early with narrow drivers,
+       because they load the latch output less, and a full-width M2 made
+       0.03 µm to 0.07 µm longer than at 32 LSB centres them.
+       ``driver_edge_skew`` runs over every weight (open, worst 24.6 ps),
+       ``latch_tr`` runs the latch into the drivers of 1 LSB and 32 LSB, and
+       ``section_gate_skew`` comes with the drawn digital section.
    * - R27. The section skew row could not see the gate lines or the real loads
      - Moderate
      - The gate lines were planned in the top cell, but

@@ -209,6 +209,7 @@ class Row(LogicRow):
     name: str = "row_case"
     rows: tuple = ()
     joined: tuple = ()
+    empty: tuple = ()
     kit: str = DEFAULT_KIT
 
     def validate(self, kit):
@@ -223,6 +224,9 @@ class Row(LogicRow):
 
     def links(self):
         return self.joined
+
+    def gaps(self):
+        return dict(self.empty)
 
 
 # NAND2 of a and b, n-channel stack first, each pull-up over its stack device
@@ -262,6 +266,35 @@ def test_row_refusals(changes, message):
     with pytest.raises(ParameterError, match=message) as caught:
         Row(**settings)
     print(f"row {sorted(changes)}: {caught.value}")
+
+
+# An inverter of a and a lone pull-up of b over a gap in the n-channel row
+INVERTER = (("n0", NMOS, 0.42, 0.15, "y", "a", "vss", True), ("p0", PMOS, 1.16, 0.15, "y", "a", "vdd", True))
+LONE = (("p1", PMOS, 1.16, 0.15, "y", "b", "vdd", True),)
+
+
+@pytest.mark.parametrize("gap", [0, 1])
+def test_row_leaves_a_gap_under_a_lone_device(gap):
+    order = INVERTER + LONE if gap else INVERTER[:1] + LONE + INVERTER[1:]
+    row = Row(rows=order, empty=((NMOS, (gap,)),))
+    devices = {device.name: device for device in row.drawing.devices}
+    print(f"gap at {gap}: {', '.join(f'{name} x={device.x:.2f}' for name, device in sorted(devices.items()))}")
+    assert abs(devices["n0"].x - devices["p0"].x) < 0.5
+    assert abs(devices["n0"].x - devices["p1"].x) > 1.0
+    assert (devices["p1"].x > devices["p0"].x) == bool(gap)
+
+
+@pytest.mark.parametrize("empty, message", [
+    (((NMOS, (3,)),), "lies past its end"),
+    (((NMOS, (0,)), (PMOS, (0,))), "position 0 holds no device"),
+    (((NMOS, (1, 1)),), "distinct positions"),
+    (((NMOS, (-1,)),), "distinct positions"),
+    ((("nfet_01v8_lvt", (1,)),), "gaps are for"),
+], ids=["past_end", "empty_position", "repeated", "negative", "model"])
+def test_row_gap_refusals(empty, message):
+    with pytest.raises(ParameterError, match=message) as caught:
+        Row(rows=INVERTER + LONE, empty=empty)
+    print(f"gaps {empty}: {caught.value}")
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)

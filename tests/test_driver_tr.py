@@ -508,7 +508,7 @@ def test_bench_on_stand_ins_settles_with_the_output_pole(tmp_path, monkeypatch, 
     # Once its ramp is over, the model follows a step delayed by half the ramp into 500 ohm and 1.2 pF
     settle = {weight: TAU * math.log(510) + ramp * 1e9 / 2 for weight, ramp in ramps.items()}
     latency = {weight: TAU * math.log(2) + ramp * 1e9 / 2 for weight, ramp in ramps.items()}
-    print("by hand: " + ", ".join(f"{weight} LSB settles in {settle[weight]:.4f} ns" for weight in WEIGHTS))
+    print("RC model: " + ", ".join(f"{weight} LSB settles in {settle[weight]:.4f} ns" for weight in WEIGHTS))
     assert found["settle_ns"] == pytest.approx(max(settle.values()), rel=0.1)
     for weight in WEIGHTS:
         assert found[f"settle_{weight}_ns"] == pytest.approx(settle[weight], rel=0.1)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from penvane.cells.driver import LATCH
+from penvane.cells import CURRENT_CELL, CURRENT_CELL_32, LATCH, SRDS
 from penvane.kit import Kit
 from penvane.measure import latch_tr
 from penvane.measure.latch_tr import (crossing_time, droop_mv, edge_figures, find_script, hold_instances,
@@ -28,9 +28,10 @@ OFFSETS = [float(offset) for offset in range(-200, 301, 50)]
 CLOCK = np.interp(TIME, np.array([0, 0.05, 5, 5.05, 10, 10.05, 15, 15.05, 20, 20.05, 21]) * 1e-9,
                   np.array([0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1]) * VDD)
 
-# 50 % times of q rising, qb falling, q falling and qb rising (ns)
+# 50 % times of q rising, qb falling, q falling and qb rising (ns), for the latch of each load
 EDGES_NS = (10.12, 10.13, 20.22, 20.17)
-FIGURES = {"hold_ps": -50, "hold_bounded": 0, "skew_ps": 50, "delay_ps": 195,
+LOADED_NS = {1: EDGES_NS, 32: (10.12, 10.15, 20.22, 20.19)}
+FIGURES = {"hold_ps": -50, "hold_bounded": 0, "skew_ps": 50, "skew_1_ps": 50, "skew_32_ps": 30, "delay_ps": 195,
            "delay_q_rise_ps": 95, "delay_q_fall_ps": 195, "droop_mv": 30}
 
 
@@ -53,14 +54,15 @@ def storage(fall_mv, rise_mv, recover=False):
     return s1, s2
 
 
-def bench_traces(kept=None, broken=()):
+def bench_traces(kept=None, broken=(), loaded=None):
     """Every trace of a run that keeps the offsets marked in kept, with the outputs named in broken inverted."""
     if kept is None:
         kept = [offset >= -50 for offset in OFFSETS]
-    q, qb = outputs(*EDGES_NS)
     s1, s2 = storage(30, 10)
-    traces = {"time": TIME, "v(clk)": CLOCK, "v(d)": np.interp(TIME, [0, 7.5e-9, 7.52e-9, 21e-9], [0, 0, VDD, VDD]),
-              "v(q)": q, "v(qb)": qb, "v(xnom.s1)": s1, "v(xnom.s2)": s2}
+    traces = {"time": TIME, "v(clk)": CLOCK, "v(d)": np.interp(TIME, [0, 7.5e-9, 7.52e-9, 21e-9], [0, 0, VDD, VDD])}
+    for weight, edges in (loaded or LOADED_NS).items():
+        traces[f"v(q_{weight})"], traces[f"v(qb_{weight})"] = outputs(*edges)
+    traces |= {"v(xnom1.s1)": s1, "v(xnom1.s2)": s2, "v(xnom32.s1)": s1, "v(xnom32.s2)": s2}
 
     # Hold each instance's value, or let it decay to the wrong side by the check
     for index, good in enumerate(kept):
@@ -168,6 +170,34 @@ def test_skew_and_delay_take_the_larger_edge(edges, skew, delay, q_rise, q_fall)
     print(f"edges {edges} ns: {', '.join(f'{name} {value:.1f}' for name, value in found.items())}")
     assert found == pytest.approx({"skew_ps": skew, "delay_ps": delay, "delay_q_rise_ps": q_rise,
                                    "delay_q_fall_ps": q_fall}, abs=1e-3)
+
+
+@pytest.mark.parametrize("small, large, skew", [
+    ((10.12, 10.13, 20.22, 20.17), (10.12, 10.15, 20.22, 20.19), 50),
+    ((10.12, 10.15, 20.22, 20.19), (10.12, 10.13, 20.22, 20.17), 50),
+    ((10.12, 10.12, 20.22, 20.22), (10.12, 10.20, 20.22, 20.24), 80),
+    ((10.20, 10.12, 20.22, 20.24), (10.12, 10.12, 20.22, 20.22), 80),
+], ids=["small_worse", "large_worse", "large_only", "small_only"])
+def test_skew_is_the_worse_load(small, large, skew):
+    found = latch_figures(bench_traces(loaded={1: small, 32: large}), OFFSETS)
+    print(f"1 LSB {found['skew_1_ps']:.1f} ps, 32 LSB {found['skew_32_ps']:.1f} ps: skew {found['skew_ps']:.1f} ps")
+    assert found["skew_ps"] == pytest.approx(skew, abs=1e-3)
+    assert found["skew_ps"] == max(found["skew_1_ps"], found["skew_32_ps"])
+
+
+def test_skew_just_past_the_limit_is_printed_as_it_is():
+    found = latch_figures(bench_traces(loaded={1: (10.12, 10.1395, 20.22, 20.2395),
+                                               32: (10.12, 10.1405, 20.22, 20.2405)}), OFFSETS)
+    print(f"1 LSB {found['skew_1_ps']:.2f} ps, 32 LSB {found['skew_32_ps']:.2f} ps")
+    assert found["skew_1_ps"] == pytest.approx(19.5, abs=1e-3)
+    assert found["skew_ps"] == pytest.approx(20.5, abs=1e-3)
+
+
+def test_delays_come_from_the_32_lsb_latch():
+    found = latch_figures(bench_traces(loaded={1: (10.30, 10.31, 20.40, 20.41), 32: LOADED_NS[32]}), OFFSETS)
+    assert found["delay_q_rise_ps"] == pytest.approx(95, abs=1e-3)
+    assert found["delay_q_fall_ps"] == pytest.approx(195, abs=1e-3)
+    assert found["delay_ps"] == pytest.approx(195, abs=1e-3)
 
 
 def test_second_edge_is_found_up_to_the_end_of_the_run():
@@ -328,13 +358,15 @@ def glitch(wave):
 
 
 @pytest.mark.parametrize("name, change, message", [
-    ("v(xnom.s2)", None, r"latch_tr.raw has no trace v\(xnom.s2\)"),
+    ("v(xnom32.s2)", None, r"latch_tr.raw has no trace v\(xnom32.s2\)"),
+    ("v(q_1)", None, r"latch_tr.raw has no trace v\(q_1\)"),
+    ("v(qb_32)", None, r"latch_tr.raw has no trace v\(qb_32\)"),
     ("v(qnb4)", None, r"latch_tr.raw has no trace v\(qnb4\)"),
-    ("v(q)", with_nan, r"v\(q\) is nan at point 1500"),
+    ("v(q_32)", with_nan, r"v\(q_32\) is nan at point 1500"),
     ("v(qna2)", with_nan, r"v\(qna2\) is nan at point 1500"),
-    ("v(q)", lambda wave: np.zeros_like(wave), r"v\(q\) does not cross 0.75 V between 10 ns and 12 ns"),
-    ("v(q)", glitch, r"v\(q\) crosses 0.75 V 3 times between 10 ns and 12 ns"),
-    ("v(qb)", lambda wave: np.where(TIME > 20.5e-9, 0.0, wave), r"v\(qb\) crosses 0.75 V 2 times"),
+    ("v(q_1)", lambda wave: np.zeros_like(wave), r"v\(q_1\) does not cross 0.75 V between 10 ns and 12 ns"),
+    ("v(q_32)", glitch, r"v\(q_32\) crosses 0.75 V 3 times between 10 ns and 12 ns"),
+    ("v(qb_1)", lambda wave: np.where(TIME > 20.5e-9, 0.0, wave), r"v\(qb_1\) crosses 0.75 V 2 times"),
     ("v(qa10)", lambda wave: np.zeros_like(wave), "loses its value even at the largest offset"),
 ])
 def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, name, change, message):
@@ -344,6 +376,14 @@ def test_post_script_fails_on_a_broken_run(tmp_path, monkeypatch, capsys, name, 
     assert output.out == ""
     assert output.err.startswith("latch_tr: ")
     assert re.search(message, output.err)
+
+
+def test_post_script_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "latch_tr.raw").write_bytes(b"Title: latch_tr\n\x00\x17garbage\xff" * 20)
+    status, output = run_post(latch_tr.main, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert output.out == ""
+    assert "latch_tr.raw is unreadable" in output.err
 
 
 def test_post_script_fails_on_a_stale_deck(tmp_path, monkeypatch, capsys):
@@ -360,7 +400,8 @@ def test_post_script_fails_on_a_stale_deck(tmp_path, monkeypatch, capsys):
 def real_latch(tmp_path_factory):
     folder = tmp_path_factory.mktemp("latch_tr")
     title, body = (ROOT / "benches" / "latch_tr.sp").read_text().split("\n", 1)
-    deck = f"{title}\n{Kit().header('tt', 27)}.param vdd=1.5\n{LATCH.spice()}{body}"
+    cells = "".join(cell.spice() for cell in (LATCH, SRDS[1], SRDS[32], CURRENT_CELL, CURRENT_CELL_32))
+    deck = f"{title}\n{Kit().header('tt', 27)}.param vdd=1.5\n{cells}{body}"
     print(f"simulating the latch at tt in {folder}")
     ngspice.run(deck, folder, "latch_tr")
     return folder
@@ -378,10 +419,9 @@ def test_real_latch_at_tt(real_latch, monkeypatch, capsys):
     assert 0 <= found["droop_mv"] < 100
 
 
-@pytest.mark.xfail(strict=True, reason="at tt the rising storage node lags the falling one through its "
-                                       "transmission gate, so q and qb still switch about 72 ps apart on "
-                                       "the schematic (62 ps on the extracted latch)")
 def test_real_latch_outputs_switch_together(real_latch, monkeypatch, capsys):
     status, output = run_post(latch_tr.main, real_latch, monkeypatch, capsys)
     assert status == 0
-    assert figures(output.out)["skew_ps"] < 30
+    found = figures(output.out)
+    assert found["skew_1_ps"] < 20
+    assert found["skew_32_ps"] < 20

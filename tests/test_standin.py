@@ -158,7 +158,7 @@ def test_committed_dac8_holds_only_known_cells():
     blocks = standin.split_blocks(standin.SCHEMATIC.read_text(), "dac8.spice")
     drawn = set(standin.drawn_cells())
     assert {"unit_array", "switch_pair", "switch_pair_32", "clock_buffer"} <= drawn & set(blocks)
-    assert standin.counts(blocks, "dac8")["devices"] == 1070
+    assert standin.counts(blocks, "dac8")["devices"] == 1166
 
 
 def test_private_config_points_at_the_standin():

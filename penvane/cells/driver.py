@@ -30,7 +30,7 @@ def srd_for(weight, sizes=None):
                               accelerator_length=accelerator_length)
 
 
-LATCH = Latch(name="latch", output_n=2.0, output_p=0.84, gate_p=0.84)
+LATCH = Latch(name="latch")
 
 
 def switch_driver_for(weight, driver=None, latch=LATCH):

@@ -17,10 +17,10 @@ REFERENCE_P = 1.16
 # Pull-up (M2) and accelerator (M5) of the swing-reduced driver of each weight, as width, length,
 # width and length (um), from the driver procedure (doc/sizing/drivers.md)
 DRIVER_SIZES = {
-    1: (3.0, 0.19, 0.42, 0.25),
-    2: (3.0, 0.22, 0.42, 0.25),
-    4: (3.0, 0.21, 0.42, 0.25),
-    8: (3.0, 0.2, 0.42, 0.25),
+    1: (3.0, 0.21, 0.42, 0.25),
+    2: (3.0, 0.24, 1.0, 0.25),
+    4: (1.5, 0.3, 0.42, 0.25),
+    8: (1.5, 0.27, 0.42, 0.25),
     16: (3.0, 0.18, 0.42, 0.25),
     32: (3.0, 0.15, 1.0, 0.25),
 }

@@ -20,7 +20,15 @@ HOLD_CHECK = 9.9e-9
 EDGES = ((10e-9, 12e-9), (20e-9, 22e-9))
 HOLD_PHASE = (15.3e-9, 19.9e-9)
 
-NOMINAL = ["time", "v(clk)", "v(q)", "v(qb)", "v(xnom.s1)", "v(xnom.s2)"]
+# Weights of the drivers that load the nominal latches
+WEIGHTS = (1, 32)
+
+# The delays and the droop are taken on the latch of the largest weight
+MEASURED = 32
+
+OUTPUTS = {weight: (f"v(q_{weight})", f"v(qb_{weight})") for weight in WEIGHTS}
+STORAGE = (f"v(xnom{MEASURED}.s1)", f"v(xnom{MEASURED}.s2)")
+NOMINAL = ["time", "v(clk)"] + [name for weight in WEIGHTS for name in OUTPUTS[weight]] + list(STORAGE)
 HOLD_TRACE = re.compile(r"v\(qn?[ab](\d+)\)")
 
 
@@ -122,16 +130,16 @@ def hold_ps(offsets, kept):
     return offsets[lost[-1] + 1], False
 
 
-def edge_figures(time, clock, q, qb):
-    """Output skew and clock to output delays of the nominal latch in ps."""
+def edge_figures(time, clock, q, qb, names=("v(q)", "v(qb)")):
+    """Output skew and clock to output delays of one nominal latch in ps."""
     vdd = supply_v(clock)
     level = vdd / 2
     delays = {}
     skews = []
     for window, q_rises in zip(EDGES, (True, False)):
         clock_time = crossing_time(time, clock, level, window, True, "v(clk)")
-        q_time = crossing_time(time, q, level, window, q_rises, "v(q)")
-        qb_time = crossing_time(time, qb, level, window, not q_rises, "v(qb)")
+        q_time = crossing_time(time, q, level, window, q_rises, names[0])
+        qb_time = crossing_time(time, qb, level, window, not q_rises, names[1])
         edge = "rise" if q_rises else "fall"
         delays[f"delay_q_{edge}_ps"] = (q_time - clock_time) * 1e12
         delays[f"delay_qb_{edge}_ps"] = (qb_time - clock_time) * 1e12
@@ -214,12 +222,16 @@ def latch_figures(traces, offsets):
         kept.append(one and zero)
     hold, bounded = hold_ps(offsets, kept)
 
-    # Measure the nominal latch
-    edges = edge_figures(time, traces["v(clk)"], traces["v(q)"], traces["v(qb)"])
-    droop = droop_mv(time, traces["v(xnom.s1)"], traces["v(xnom.s2)"], vdd)
-    return {"hold_ps": hold, "hold_bounded": int(bounded), "skew_ps": edges["skew_ps"],
-            "delay_ps": edges["delay_ps"], "delay_q_rise_ps": edges["delay_q_rise_ps"],
-            "delay_q_fall_ps": edges["delay_q_fall_ps"], "droop_mv": droop}
+    # Measure the nominal latch of each load
+    edges = {}
+    for weight, (q, qb) in OUTPUTS.items():
+        edges[weight] = edge_figures(time, traces["v(clk)"], traces[q], traces[qb], (q, qb))
+    skews = {f"skew_{weight}_ps": edges[weight]["skew_ps"] for weight in WEIGHTS}
+    measured = edges[MEASURED]
+    droop = droop_mv(time, traces[STORAGE[0]], traces[STORAGE[1]], vdd)
+    return {"hold_ps": hold, "hold_bounded": int(bounded), "skew_ps": max(skews.values()), **skews,
+            "delay_ps": measured["delay_ps"], "delay_q_rise_ps": measured["delay_q_rise_ps"],
+            "delay_q_fall_ps": measured["delay_q_fall_ps"], "droop_mv": droop}
 
 
 def read_bench(path, offsets):

@@ -74,6 +74,10 @@ class LogicRow(DrawnPrimitive):
         """Nets whose tracks run out to the left or right edge of the rows, for routes that leave there."""
         return {}
 
+    def gaps(self):
+        """Positions left empty in each row, by model, so that a device can stand alone in the other row."""
+        return {}
+
     def check_row(self):
         """Refuse a device list that the rows cannot draw."""
         rows = self.devices()
@@ -89,21 +93,41 @@ class LogicRow(DrawnPrimitive):
             raise ParameterError("a gate tied to vss is not drawn")
         if set(self.links()) & {"vdd", "vss"}:
             raise ParameterError("a rail cannot be a link")
+        for model, positions in self.gaps().items():
+            if model not in RAILS:
+                raise ParameterError(f"gaps are for {NMOS} and {PMOS} rows only, not {model}")
+            if len(set(positions)) != len(positions) or any(position < 0 for position in positions):
+                raise ParameterError(f"the gaps of the {model} row must be distinct positions from 0")
+
+    def slots(self):
+        """The devices of each row by position, with None in every gap, and the number of positions."""
+        rows = self.devices()
+        slots = {}
+        for model in (NMOS, PMOS):
+            row = [device for device in rows if device[1] == model]
+            for position in sorted(self.gaps().get(model, ())):
+                if position > len(row):
+                    raise ParameterError(f"the gap at position {position} of the {model} row lies past its end")
+                row.insert(position, None)
+            slots[model] = row
+        count = max(len(row) for row in slots.values())
+        for index in range(count):
+            if all(index >= len(row) or row[index] is None for row in slots.values()):
+                raise ParameterError(f"position {index} holds no device")
+        return slots, count
 
     def draw(self):
         self.check_row()
         drawing = Drawing()
-        rows = self.devices()
-        nmos_rows = [row for row in rows if row[1] == NMOS]
-        pmos_rows = [row for row in rows if row[1] == PMOS]
+        slots, count = self.slots()
 
         # Place each position's pair with their diffusions lined up
         nmos, pmos = [], []
         left = 0.0
-        for index in range(max(len(nmos_rows), len(pmos_rows))):
+        for index in range(count):
             pair = []
-            for kind, kept in ((nmos_rows, nmos), (pmos_rows, pmos)):
-                if index < len(kind):
+            for kind, kept in ((slots[NMOS], nmos), (slots[PMOS], pmos)):
+                if index < len(kind) and kind[index] is not None:
                     name, model, width, length, drain, gate, source, flip = kind[index]
                     inset = PMOS_DIFF_INSET if model == PMOS else 0.0
                     device = Device(name, model, width, length, round(left - inset, 3), 0.0, drain, gate, source,

@@ -11,7 +11,7 @@ You need two commands on a fresh machine:
 | `make` | Creates `.venv`, installs the Python packages, writes every netlist and layout into `build/` and runs `signoff run` on `signoff/cells.toml` and `signoff/dac8.toml` |
 | `make test` | Creates `.venv`, installs the Python packages and runs the tests |
 
-`make sizing` runs the four sizing procedures and writes their reports to `doc/sizing/`. `make check-rings` runs the ring-continuity check on every built layout, and `make signoff` runs it before the sign-off. `make gradients` writes the gradient figures of every switching sequence to `doc/array_gradients.md`.
+`make sizing` runs the five sizing procedures and writes their reports to `doc/sizing/`. `make check-rings` runs the ring-continuity check on every built layout, and `make signoff` runs it before the sign-off. `make gradients` writes the gradient figures of every switching sequence to `doc/array_gradients.md`.
 
 `make full-sweep` runs the `linearity` testbench's 17 codes and then all 256 codes of `dac8` in one ngspice process at tt (`make full-sweep CORNER=ff_cold` for another corner), writes the run to `build/full_sweep/`, and prints the untrimmed figures of both sweeps and the largest difference between the direct and the superposed output over all 256 codes, in LSB. It fails if that difference exceeds the 0.1 LSB of `carry_consistency`. The CI does not run it.
 
@@ -57,10 +57,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `cascode_mirror` | Four reference units and one output unit in a unit row, each with its own native cascode, and the cascode gate bias | `iref` (reference input and unit gates), `out` (output cascode drain, metal2), `vcas` (cascode gate), `vdda`, `vss` |
 | `switch_pair` | Two `nfet_01v8_lvt` switches (W = 0.42 µm, L = 0.15 µm) with a common source and one dummy switch at each end | `outp`, `outn` (drains, metal2), `gp`, `gn` (gates, metal1), `cs` (common source), `vss` |
 | `current_cell` | The 1 LSB switched current cell: `cascode_mirror` with its output cascode driving `switch_pair` | `outp`, `outn`, `gp`, `gn`, `iref`, `vdda`, `vss` |
-| `srd_1`, `srd_32` | The swing-reduced driver for a 1 LSB and a 32 LSB switch | `in`, `inb` (inputs, metal1), `out` (switch gate, metal1), `vdd`, `vss` |
-| `switch_pair_32` | The 32 LSB switch pair, W = 13.44 µm, with one dummy switch at each end | As `switch_pair` |
-| `switch_driver_1`, `switch_driver_32` | The latch of one source driving the two swing-reduced drivers of its switch pair, at 1 LSB and 32 LSB | `d`, `clk` (latch inputs, metal1), `gp`, `gn` (switch gates, metal1), `vdd`, `vss` |
-| `current_cell_32` | The 32 LSB source: `cascode_mirror` with 32 output units whose cascodes share one source node, driving `switch_pair_32` | As `current_cell` |
+| `srd_1`, `srd_2`, `srd_4`, `srd_8`, `srd_16`, `srd_32` | The swing-reduced driver of each weight's switch, sized by the driver procedure | `in`, `inb` (inputs, metal1), `out` (switch gate, metal1), `vdd`, `vss` |
+| `switch_pair_2` to `switch_pair_32` | The switch pair of 2 to 32 LSB, W = 0.42 µm per LSB in one finger, with one dummy switch at each end | As `switch_pair` |
+| `switch_driver_1` to `switch_driver_32` | The latch of one source driving the two swing-reduced drivers of its weight | `d`, `clk` (latch inputs, metal1), `gp`, `gn` (switch gates, metal1), `vdd`, `vss` |
+| `current_cell_2` to `current_cell_32` | The source of 2 to 32 LSB: `cascode_mirror` with as many output units as the weight, whose cascodes share one source node, driving the switch pair of that weight | As `current_cell` |
 | `latch` | The dynamic D latch, transparent while `clk` is high, with matched outputs | `d`, `clk`, `q`, `qb` (metal1), `vdd`, `vss` |
 | `decoder` | The 3-to-7 thermometer decoder of NAND gates and inverters, sized to the reference inverter | `a`, `b`, `c` (code, `a` the MSB), `t1` to `t7` (thermometer outputs), all metal1, `vdd`, `vss` |
 | `clock_buffer` | Two reference inverters in series, which buffer the clock of the twelve latches | `clk`, `clko` (metal1), `vdd`, `vss` |
@@ -108,28 +108,43 @@ The driver drives its switch gate to the supply to turn the switch on, and to a 
 
 | Device | Type | W/L (µm) | Connection | Role |
 |---|---|---|---|---|
-| M2 | `pfet_01v8` | 3 / 0.15 | gate `in`, from `vdd` to `out` | Pulls the output to the rail |
+| M2 | `pfet_01v8` | 3 / 0.15 at 32 LSB, see below | gate `in`, from `vdd` to `out` | Pulls the output to the rail |
 | Ms | `nfet_01v8_lvt` | 0.42 / 0.15 | gate `in`, from `out` to `x` | Switches the pull-down |
 | Mb | `nfet_01v8_lvt` | 0.42 / 16 | gate `vdd`, from `x` to `vss` | Limits the static current |
 | M3 | `nfet_03v3_nvt` | three of 0.42 / 0.9 in series | every gate at `vdd`, from `vdd` to `out` | Holds the low level |
-| M5 | `pfet_01v8_hvt` | 1 / 0.25 | gate `inb`, from `out` to `vss`, body at `vdd` | Pulls hard until the output nears its threshold |
+| M5 | `pfet_01v8_hvt` | 1 / 0.25 at 32 LSB, see below | gate `inb`, from `out` to `vss`, body at `vdd` | Pulls hard until the output nears its threshold |
 
-Every driver keeps the sizes above for switches of up to 32 LSB, so the 1 LSB and the 32 LSB drivers are the same circuit, and the 1 LSB driver therefore switches its small gate sooner than the 32 LSB driver switches its large one. Two ways of matching the weights were tried and neither is kept. A gate load with its channel at ground on a minimum-size 1 LSB driver left it 15 ps to 32 ps early in the fall trial. Pads of dummy unit switches on each gate, with drain and source on the common source (the `pads` parameter of `switch_pair`), matched the weights within 2.5 ps in the fall trial with its ideal tail, but with the real current cell of `driver_tr` they loaded the 1 LSB common source so heavily that its 2.5 µA took 10 ns to 18 ns to settle, and the weights ended 430 ps to 1,190 ps apart. `doc/trials/srd_fall.md` gives the trial figures.
+Each weight has a driver of its own, and the driver procedure (`make sizing`, report in `doc/sizing/drivers.md`) sizes M2 and M5 of the 1 to 16 LSB drivers so that their switch current turns over at the same moment as the 32 LSB one. It simulates each candidate as it works in the DAC: the latch drives both drivers, and the switch pair steers the real current cell of that weight, mirror and cascodes included. A smaller driver does not make a small weight later. It switches the latch output sooner, because its input is smaller, and every weight came out early with narrow devices. The procedure keeps, for each weight, the shape of M2 and M5 whose skew spreads least over the six corners on the schematic, and then steps its M2 length on the cells that `signoff extract` draws and extracts, because the extracted current cells make the small weights later at some corners than the schematic shows. At the lengths centred on the schematic, every kept shape is within 13.1 ps of the 32 LSB weight there. On the extracted cells the 2 LSB to 16 LSB weights are within 18.4 ps, and the 1 LSB weight reaches 24.2 ps, so `driver_edge_skew` stays open.
+
+| Weight (LSB) | M2 W/L (µm) | M5 W/L (µm) |
+|---|---|---|
+| 1 | 3 / 0.21 | 0.42 / 0.25 |
+| 2 | 3 / 0.24 | 1 / 0.25 |
+| 4 | 1.5 / 0.3 | 0.42 / 0.25 |
+| 8 | 1.5 / 0.27 | 0.42 / 0.25 |
+| 16 | 3 / 0.18 | 0.42 / 0.25 |
+| 32 | 3 / 0.15 | 1 / 0.25 |
+
+Two earlier ways of matching the weights were not kept. A gate load with its channel at ground on a minimum-size 1 LSB driver left it 15 ps to 32 ps early in the fall trial. Pads of dummy unit switches on each gate, with drain and source on the common source (the `pads` parameter of `switch_pair`), matched the weights within 2.5 ps in the fall trial with its ideal tail, but with the real current cell of `driver_tr` they loaded the 1 LSB common source so heavily that its 2.5 µA took 10 ns to 18 ns to settle, and the weights ended 430 ps to 1,190 ps apart. `doc/trials/srd_fall.md` gives the trial figures, and `doc/trials/driver_skew.md` the attempts on the extracted cells.
 
 The plan's single native diode left the low level only 13 mV (1 LSB) and 36 mV (32 LSB) below the off switch's 0.1 % turn-off point at sf, 85 °C and 1.425 V. Three natives in series with their gates at the supply hold the level lower, by more at the hot, slow corners where the margin is smallest, and keep the margin above 165 mV over the whole grid of corners, temperatures and supplies. `doc/trials/srd_level.md` records each attempt with its worst margin, and `doc/trials/srd_fall.md` the transient trial at the six corners.
 
 ### Dynamic latch
 
-The latch passes `d` through a transmission gate to the storage node `s1` and an inverter to `qb`, and passes the complement `db` from an input inverter through a matched transmission gate to `s2` and a matched inverter to `q`. Both outputs therefore switch together at the rising clock edge, so the two switches of a pair are never both off for an inverter delay. A local inverter makes `clkb` for the p-channel halves of the transmission gates. The storage nodes hold their charge while the clock is low, so you must not stop the clock low for longer than the droop allows. Idle the clock high.
+The latch buffers `d` through two inverters of one size, so that `dd` reaches the storage node `s1` through a transmission gate and `db` reaches `s2` through a matched one, each from an equal source. Matched inverters take `qb` from `s1` and `q` from `s2`, and a local inverter makes `clkb` for the p-channel halves of the transmission gates. Both outputs switch at the rising clock edge, so the two switches of a pair are never both off for an inverter delay. Idle the clock high, because the low storage node floats while the clock is low.
 
 | Device | Type | W/L (µm) |
 |---|---|---|
-| Input inverter | `nfet_01v8` and `pfet_01v8` | 0.42 and 1.16 / 0.15 (the reference inverter of `doc/sizing/gates.md`) |
+| Input inverters (`id`, `ib`) | `nfet_01v8` and `pfet_01v8` | 0.64 and 1.74 / 0.15 |
 | Clock inverter | `nfet_01v8` and `pfet_01v8` | 0.42 and 1.16 / 0.15 |
-| Transmission gates | `nfet_01v8` and `pfet_01v8` | 0.42 and 0.84 / 0.3 |
-| Output inverters | `nfet_01v8` and `pfet_01v8` | 2.0 and 0.84 / 0.15 |
+| Transmission gates | `nfet_01v8` and `pfet_01v8` | 0.42 and 0.96 / 0.3 |
+| Keepers (`k1`, `k2`) | `pfet_01v8` | 1.0 / 0.15 |
+| Output inverters | `nfet_01v8` and `pfet_01v8` | 0.84 and 2.32 / 0.15 |
+| Output pair (`c1`, `c2`) | `nfet_01v8` and `pfet_01v8` | 0.42 and 1.3 / 0.47 |
 
-The transmission gates are 0.3 µm long so that both of their stripes can leave on metal2 side by side. A storage node rises more slowly through its transmission gate than it falls, because the p-channel half turns on an inverter delay after the n-channel half. The p-channel halves are therefore twice as wide, and the output inverters switch low (strong n-channel, weak p-channel) to bring the two outputs closer together. The outputs still switch 62 ps apart on the extracted latch at tt and 200 ps apart at ss_cold (72 ps on the schematic at tt), against the 50 ps at which the review found trouble, so the latch does not yet meet R18. A stronger clock inverter and a weak cross-coupled pair between the outputs were tried on the extracted latch and gave 69 ps and 99 ps at tt.
+A storage node rises later than the other one falls, because the p-channel half of its transmission gate turns on an inverter delay after the n-channel half and passes less current. Two cross-coupled p-channel keepers between `s1` and `s2` pull the rising node up as soon as the other node starts to fall, and they hold the high node while the clock is low. A cross-coupled inverter pair between `q` and `qb` then pulls the two outputs through their midpoints together. The pair's n-channel device holds the low output until the high one falls, so a short pair overcorrects where the n-channel devices are fast and the p-channel ones slow (sf_cold). The pair is therefore 0.47 µm long. The transmission gates are 0.3 µm long so that both of their stripes can leave on metal2 side by side.
+
+With the drivers that were sized into this latch, the extracted outputs switch 5.1 ps to 24.5 ps apart into the loads of `latch_tr`, over the 20 ps limit at fs_hot (24.5 ps) and sf_cold (21.0 ps), so `latch_output_skew` stays open. With the earlier full-size drivers as loads the same latch stayed within 19.9 ps at every corner. A change of the 1 LSB driver's input load moves the 1 LSB skew by up to 12 ps, so you must run `latch_tr` again whenever the drivers, the keepers, the output pair or the row order change. Cross-coupled inverters with n-channel devices between the storage nodes, as the plan suggested, hold the rising node low and made the skew worse, and clocked inverters in place of the transmission gates left 58 ps at sf_cold. `doc/trials/latch_skew.md` records every variant.
 
 ### Thermometer decoder and binary path
 
@@ -141,7 +156,7 @@ Both cells are drawn by the `gate_row` primitive. See the logic layout section b
 
 ### Logic layout
 
-The latch, the decoder, the binary path and the clock buffer are drawn by one layout scheme (`penvane/primitives/logic_row.py`). The n-channel devices stand in a row over the ground rail, the p-channel devices in a row over the supply rail and its n-well tap, and a channel of metal1 tracks lies between the two rows. The p-channel device of each position sits over the n-channel device of the same position, with their diffusions lined up. A drain or gate that both devices share, such as an inverter's output or input, is therefore one straight metal2 column, and only nets that join several positions take a track. Tracks whose spans do not meet share a level. Where a column comes down from the p-channel row on one net and another comes up from the n-channel row on another net at the same place, the first net's track is placed above the second's, and a net list that needs both orders is refused. Series devices of a NAND stack are joined in metal1 between their facing terminals. The first layout, one row with a track for every net across the whole cell, made the extracted decoder 0.74 ns slow at tt and the latch outputs 180 ps apart. The present one gives 0.51 ns and 62 ps. It also loads the latch outputs less, so the clock and data edges that couple into `q` and `qb` reach the switch gates more strongly. In `driver_tr` the 1 LSB output is kicked by 0.76 mV to 1.0 mV at those edges, against 0.66 mV with the one-row latch. The same layout with the earlier 0.42 µm transmission gates, or with both halves 0.84 µm wide, settled the 1 LSB output in 17.1 ns to 17.4 ns as well, so the kicks do not come from the wider p-channel halves. Placing the output inverters at the two ends of the row, which shortens the output tracks and moves them away from the clock and data tracks, left the kicks as they were and raised the latch skew to 114 ps at tt and 290 ps at ss_cold. The outputs move by about 20 mV at each edge, mostly through the storage nodes and the output inverters, and the switch gates follow by 4 mV to 6 mV.
+The latch, the decoder, the binary path and the clock buffer are drawn by one layout scheme (`penvane/primitives/logic_row.py`). The n-channel devices stand in a row over the ground rail, the p-channel devices in a row over the supply rail and its n-well tap, and a channel of metal1 tracks lies between the two rows. The p-channel device of each position sits over the n-channel device of the same position, with their diffusions lined up. A drain or gate that both devices share, such as an inverter's output or input, is therefore one straight metal2 column, and only nets that join several positions take a track. Tracks whose spans do not meet share a level. Where a column comes down from the p-channel row on one net and another comes up from the n-channel row on another net at the same place, the first net's track is placed above the second's, and a net list that needs both orders is refused. Series devices of a NAND stack are joined in metal1 between their facing terminals. A cell can leave a position empty in one row, so that a device with no partner, such as a latch keeper, stands alone. The first layout, one row with a track for every net across the whole cell, made the extracted decoder 0.74 ns slow at tt and the first latch's outputs 180 ps apart. The present one gave 0.51 ns and 62 ps. It also loads the latch outputs less, so the clock and data edges that couple into `q` and `qb` reach the switch gates more strongly. In `driver_tr` the 1 LSB output is kicked by 0.76 mV to 1.0 mV at those edges, against 0.66 mV with the one-row latch. The same layout with the earlier 0.42 µm transmission gates, or with both halves 0.84 µm wide, settled the 1 LSB output in 17.1 ns to 17.4 ns as well, so the kicks do not come from the wider p-channel halves. Placing the output inverters at the two ends of the row, which shortens the output tracks and moves them away from the clock and data tracks, left the kicks as they were and raised the latch skew to 114 ps at tt and 290 ps at ss_cold. The outputs move by about 20 mV at each edge, mostly through the storage nodes and the output inverters, and the switch gates follow by 4 mV to 6 mV.
 
 ### Guard ring
 
@@ -167,7 +182,7 @@ Each drawn cell places Magic's sky130 device generators with one finger and the 
 
 The trim ports of the plan are not in the netlist yet, because the trim is not built.
 
-The netlist holds one `unit_array` in the `hierarchical` sequence, with every unit its own instance, and the bias of `cascode_mirror`: a native cascode on each of the four reference units, the bias unit, the p-channel mirror and the replica stack that makes `vcas`. Each of the twelve sources has as many native cascodes as it has units, from its array net to its common source, and one switch pair of 0.42 µm per LSB. The unary sources `u1` to `u7` take the thermometer outputs `t1` to `t7` through `switch_driver_32`, so the thermometer code switches them in the order that the sequence chose. The binary sources take the outputs of `binary_buffer` through `switch_driver_1`.
+The netlist holds one `unit_array` in the `hierarchical` sequence, with every unit its own instance, and the bias of `cascode_mirror`: a native cascode on each of the four reference units, the bias unit, the p-channel mirror and the replica stack that makes `vcas`. Each of the twelve sources has as many native cascodes as it has units, from its array net to its common source, and one switch pair of 0.42 µm per LSB. The unary sources `u1` to `u7` take the thermometer outputs `t1` to `t7` through `switch_driver_32`, so the thermometer code switches them in the order that the sequence chose. The binary sources take the outputs of `binary_buffer` through the switch driver of their own weight, `switch_driver_16` to `switch_driver_1`.
 
 ## Sizing
 
@@ -189,7 +204,7 @@ The sizes of the cells come from four procedures in `penvane/sizing/`, which run
 | `cell_dc` | `rout_mohm`, `compliance_v` | On gate at the supply, off gate at 0.9 V. The output is swept from 0 V to the supply. The compliance is the lowest output from which the current stays within 0.1 % of its value at the supply. The output resistance is taken from an AC point at 1 Hz at the minimum output, 0.319 V below the supply. The bench also prints `cs_v`, `unit_drain_v`, `vcas_v` and `cascode_vds_v` at the minimum output |
 | `array_dc` | `systematic_error_lsb` | The four reference units in the cross take 10 µA from the supply with their drains on the gates, and every source drain is held at 0.35 V, with no mismatch. The figure is the largest deviation of a source from its weight times the mean unit, in LSB |
 | `srd_dc` | `static_ua`, `level_margin_v` | Each weight (1, 2, 4, 8, 16 and 32 LSB) has one driver held low and one held high, each on its own supply ammeter, and the low driver holds the off switch of the switch pair of its weight, whose other gate is at the rail, with an ideal tail of 2.5 µA times the weight. A second pair of each weight sweeps its off gate to find the turn-off point, where the off switch carries 0.1 % of the pair's current. `static_ua` is the largest supply current of the twelve drivers and `level_margin_v` the smallest margin of the six weights, and the figures of each weight are printed as well. The rows over the range run at −40 °C and 85 °C with 1.425 V and 1.575 V at every corner. `benches/make_srd_dc.py` writes the deck |
-| `latch_tr` | `hold_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. The bench also prints the skew between `q` and `qb`, the delay from the rising clock edge to each output, and the droop of the storage nodes over a 5 ns low clock phase. `benches/make_latch_tr.py` writes the deck |
+| `latch_tr` | `hold_ps`, `skew_ps` | Clock at 100 MHz, high first. Hold instances change their data at offsets from −200 ps to +300 ps after the falling clock edge, and `hold_ps` is the smallest offset from which every instance keeps the value it stored, on both outputs. It may be negative. Two nominal latches each drive the two drivers of one weight as `switch_driver_N` wires them, `srd_1` into `current_cell` and `srd_32` into `current_cell_32`, each cell with 10 µA into `iref` and both outputs held at the supply less 0.16 V. `skew_ps` is the larger of the two latches' skews between the 50 % points of `q` and `qb` (`skew_1_ps`, `skew_32_ps`). The bench also prints the delay from the rising clock edge to each output and the droop of the storage nodes over a 5 ns low clock phase, both of the 32 LSB latch. `benches/make_latch_tr.py` writes the deck |
 | `driver_tr` | `settle_ns`, `gate_peak_v`, `cascode_vds_min_v`, `edge_skew_ps` | The switch driver of each weight (1, 2, 4, 8, 16 and 32 LSB), clocked at 100 MHz with the data launched 2.5 ns after the falling edges, drives the current cell of its weight with its real mirror and bias. The outp current of each cell, scaled to the full scale of 637.5 µA (a gain of 255 over the weight), feeds 500 Ω from the supply in parallel with 1.2 pF. `settle_ns` runs from the moment this model output leaves a 0.5 LSB band around its old value to the last moment it is outside the band around its new value, the worst edge and weight, and `settle_W_ns` and `latency_W_ns` give each weight. `gate_peak_v` is the highest switch gate voltage and `cascode_vds_min_v` the lowest voltage across any output cascode through the edges. `skew_W_ps` is the 50 % time of weight W less that of 32 LSB on the edge where the difference is larger, positive when W is later, and `edge_skew_ps` the largest magnitude of them. `benches/make_driver_tr.py` writes the deck |
 | `decoder_tr` | `delay_ns`, `table_errors` | The code steps through 57 codes, 2 ns each, so that each of the 56 transitions between two codes happens once, with 50 ps input edges. Every decoder output and every binary-path output drives the data input of an extracted latch held transparent. `delay_ns` is the time from the first input's 50 % crossing to the last 50 % crossing of any output, the slowest transition. `table_errors` counts the outputs that do not read as the table's value (above 90 % or below 10 % of the supply) before the next edge. The five binary inputs follow `c`, and the bench also prints `binary_delay_ns` and `path_skew_ns`, the largest difference between a decoder delay and a binary-path delay. `benches/make_decoder_tr.py` writes the deck |
 | `linearity` | `dnl_untrimmed_lsb`, `inl_untrimmed_lsb`, `carry_error_lsb` | A command testbench (`python -m penvane.measure.linearity`) run once for each corner and mismatch sample. With the clock held high, so that the latches are transparent, one `.dc` sweeps a point index from 0 to 16. A behavioural source takes the code of each point from a table, and further behavioural sources make the eight data bits from the code. The sweep visits the 17 codes that the figures use in rising order, so that each point starts from the last: the cumulative codes 0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192 and 224, the carry codes 31, 63 and 127, and 255. Each output runs through a 0 V ammeter and 500 Ω to `vdda`. The twelve source currents are taken at the cumulative codes, the 256 outputs are built from them by superposition, and the direct values are used at the major-carry codes 31, 32, 63, 64, 127 and 128. DNL and INL use the endpoint line in units of the average LSB, and `carry_error_lsb` is the largest difference between the direct and the superposed outputs at the six carry codes. The endpoint line keeps the superposed full scale, so the figures equal those that the same method gives on a sweep of every code, and the direct output at code 255 is compared with it in `full_scale_check_lsb`. Three separate operating points (codes 37, 128 and 201) must lie within 0.25 LSB of the superposed outputs, or the run fails. The sweep runs in ngspice's own mode, because under `ngbehavior=hsa` the sweep at tt needs 4,079 Newton iterations instead of 2,282, and falls back to gmin stepping 16 times instead of 4. `tests/test_linearity_modes.py` shows that both modes give the same output currents within 10 ppm at one code, and `tests/test_linearity.py` that the 17-code figures of one mismatch sample at tt agree with those of a 256-code sweep within 0.001 LSB |
