@@ -65,7 +65,7 @@ class Part:
 
 
 # Swing-reduced driver of one switch gate, with each weight's pull-up and accelerator from the driver procedure
-def driver(weight):
+def driver_parts(weight):
     pull_up, pull_up_length, accelerator, accelerator_length = DRIVER_SIZES[weight]
     return (
         Part("m2", "pfet_01v8", pull_up, pull_up_length, "out", "in", "vdd", "vdd"),
@@ -275,7 +275,7 @@ def channel(name):
 def bench(weight, corner, analysis, header, driver_mismatch=True):
     width = switch_width(weight)
     devices = "\n".join(instance(part.name, part.drain, part.gate, part.source, part.body,
-                                 part.device, part.width, part.length) for part in driver(weight))
+                                 part.device, part.width, part.length) for part in driver_parts(weight))
 
     # Setting MC_MM_SWITCH=0 on the driver subcircuit hides the kit's global switch from the
     # devices inside it, so only the two switches draw mismatch
@@ -430,7 +430,7 @@ def nominal_edges(weights, corner, folder=FOLDER, workers=WORKERS, step=MAX_STEP
 
 def check_sizes(kit):
     for weight in WEIGHTS:
-        for part in driver(weight):
+        for part in driver_parts(weight):
             kit.check_size(part.device, part.width, part.length)
     for weight in set(WEIGHTS) | set(DAC_SWITCHES):
         kit.check_size(SWITCH, switch_width(weight), LENGTH)
@@ -534,7 +534,7 @@ def write_report(report, corner, toxe, epsrox, cox, single, pair, edges, fine, f
         "procedure chose for it.",
         "",
     )
-    parts = {weight: driver(weight) for weight in WEIGHTS}
+    parts = {weight: driver_parts(weight) for weight in WEIGHTS}
     report.table(["Device", "Type"] + [f"W/L at {weight} LSB (µm)" for weight in WEIGHTS]
                  + ["Drain", "Gate", "Source", "Body"],
                  [[part.name.upper(), f"`{part.device}`"]

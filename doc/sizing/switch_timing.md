@@ -1,20 +1,20 @@
 # Switch timing spread
 
-This page is written by `python -m penvane.sizing.switch_timing` (part of `make sizing`), run on 2026-12-19 23:25 UTC with 2 workers in 22 s. Do not edit it by hand.
+This page is written by `python -m penvane.sizing.switch_timing` (part of `make sizing`), run on 2026-12-20 21:04 UTC with 2 workers in 14 s. Do not edit it by hand.
 
 Every current source of `dac8` is steered by a pair of `nfet_01v8_lvt` switches (L = 0.15 µm, W = 0.42 µm per LSB of weight) whose drains sit on the two outputs. Each switch gate has its own swing-reduced driver (SRD), which drives the gate to the supply to turn the switch on and to a low level near 1 V to turn it off. A threshold mismatch between the two switches moves the moment at which the pair hands its current over, and this page estimates that timing spread by formula and by Monte Carlo for the 1 LSB and 32 LSB switches. It also adds up the drain capacitance that the switches put on one output.
 
 ## Testbench
 
-The bench holds one pair of separate switch instances with their bodies at ground, an ideal tail current of 2.5 µA per LSB and both drains held 0.16 V below the supply by voltage sources. Each gate is driven by its own SRD, and the two SRDs get complementary inputs, stepped between 0 V and the supply with 50 ps edges. Every run is at tt (1.5 V, 27 °C). The 32 LSB switch is driven by the same SRD as the 1 LSB switch, although the plan scales M2 and M5 with the switch.
+The bench holds one pair of separate switch instances with their bodies at ground, an ideal tail current of 2.5 µA per LSB and both drains held 0.16 V below the supply by voltage sources. Each gate is driven by its own SRD, and the two SRDs get complementary inputs, stepped between 0 V and the supply with 50 ps edges. Every run is at tt (1.5 V, 27 °C). Each weight's SRD has the pull-up M2 and accelerator M5 that the driver procedure chose for it.
 
-| Device | Type | W/L (µm) | Drain | Gate | Source | Body |
-|---|---|---|---|---|---|---|
-| M2 | `pfet_01v8` | 3/0.15 | out | in | vdd | vdd |
-| MS | `nfet_01v8_lvt` | 0.42/0.15 | out | in | x | 0 |
-| MB | `nfet_01v8_lvt` | 0.42/16 | x | vdd | 0 | 0 |
-| M3 | `nfet_03v3_nvt` | 0.42/0.9 | vdd | vdd | out | 0 |
-| M5 | `pfet_01v8_hvt` | 1/0.25 | out | inbar | 0 | vdd |
+| Device | Type | W/L at 1 LSB (µm) | W/L at 32 LSB (µm) | Drain | Gate | Source | Body |
+|---|---|---|---|---|---|---|---|
+| M2 | `pfet_01v8` | 3/0.21 | 3/0.15 | out | in | vdd | vdd |
+| MS | `nfet_01v8_lvt` | 0.42/0.15 | 0.42/0.15 | out | in | x | 0 |
+| MB | `nfet_01v8_lvt` | 0.42/16 | 0.42/16 | x | vdd | 0 | 0 |
+| M3 | `nfet_03v3_nvt` | 0.42/0.9 | 0.42/0.9 | vdd | vdd | out | 0 |
+| M5 | `pfet_01v8_hvt` | 0.42/0.25 | 1/0.25 | out | inbar | 0 | vdd |
 
 In the SRD, `in` is the driver's own input, `inbar` is the input of the other driver and `x` is the node between MS and MB. Every drain and source has the 0.29 µm diffusion of a single finger. Wiring is not included.
 
@@ -44,17 +44,17 @@ The pair hands its current over when the difference of its two gate voltages equ
 |---|---|---|
 | Switch W (µm) | 0.42 | 13.44 |
 | Pair current (µA) | 2.5 | 80 |
-| SRD low level before the edge (V) | 1.020 | 1.020 |
-| Off-going gate peak (V) | 1.637 | 1.586 |
-| Off-going gate minimum (V) | 0.421 | 0.850 |
-| Off-going gate at the end of the run (V) | 0.729 | 0.870 |
-| Split after the input midpoint (ps) | 24.8 | 46.4 |
-| Split moved by a 0.1 ps step (ps) | -0.0002 | -0.0033 |
-| Current out of the off-going gate (µA) | 10.06 | 76.94 |
-| Current into the on-going gate (µA) | 7.40 | 104.00 |
-| I_drive (µA) | 17.45 | 180.94 |
-| Sum of the gate slopes (mV/ps) | 52.83 | 13.02 |
-| C_in (fF) | 0.330 | 13.892 |
+| SRD low level before the edge (V) | 1.025 | 1.020 |
+| Off-going gate peak (V) | 1.730 | 1.586 |
+| Off-going gate minimum (V) | 0.417 | 0.850 |
+| Off-going gate at the end of the run (V) | 0.734 | 0.870 |
+| Split after the input midpoint (ps) | 29.3 | 46.4 |
+| Split moved by a 0.1 ps step (ps) | 0.0020 | -0.0033 |
+| Current out of the off-going gate (µA) | 9.77 | 76.94 |
+| Current into the on-going gate (µA) | 9.07 | 104.00 |
+| I_drive (µA) | 18.84 | 180.94 |
+| Sum of the gate slopes (mV/ps) | 58.49 | 13.02 |
+| C_in (fF) | 0.322 | 13.892 |
 | Cox × W × L (fF) | 0.524 | 16.783 |
 
 The off-going gate first rises above the supply, because the rising input couples into the SRD output through the gates of M2 and MS, and then falls below the SRD's static low level. The run ends 0.375 ns after the input midpoint, and the minimum is read up to that moment.
@@ -65,15 +65,15 @@ Each Monte Carlo batch runs 30 samples in one ngspice process, with seeds 1 to 3
 
 | Quantity | 1 LSB | 32 LSB |
 |---|---|---|
-| Formula σ (ps) | 0.924 | 0.504 |
-| Slope estimate σ (ps) | 0.582 | 0.417 |
-| Monte Carlo σ, every device (ps) | 0.751 ± 0.099 | 0.817 ± 0.107 |
-| Monte Carlo σ, switches only (ps) | 0.676 ± 0.089 | 0.406 ± 0.053 |
-| Monte Carlo mean split (ps) | 24.9 | 46.6 |
-| Formula / Monte Carlo, every device | 1.23 | 0.62 |
-| Formula / Monte Carlo, switches only | 1.37 | 1.24 |
+| Formula σ (ps) | 0.856 | 0.504 |
+| Slope estimate σ (ps) | 0.526 | 0.417 |
+| Monte Carlo σ, every device (ps) | 0.731 ± 0.096 | 0.817 ± 0.107 |
+| Monte Carlo σ, switches only (ps) | 0.589 ± 0.077 | 0.406 ± 0.053 |
+| Monte Carlo mean split (ps) | 29.5 | 46.6 |
+| Formula / Monte Carlo, every device | 1.17 | 0.62 |
+| Formula / Monte Carlo, switches only | 1.45 | 1.24 |
 
-The ± figures are one standard error of a σ from 30 samples, about 13 %. Against the switches-only spread the formula differs mainly by Cox × W × L / C_in, which is 1.59 and 1.21 for the 1 LSB and 32 LSB switches. The slope estimate, which uses the simulated slopes instead, comes to 0.86 and 1.03 times the switches-only spread. The SRDs' own mismatch adds about 0.33 ps and 0.71 ps in quadrature, which the formula leaves out.
+The ± figures are one standard error of a σ from 30 samples, about 13 %. Against the switches-only spread the formula differs mainly by Cox × W × L / C_in, which is 1.63 and 1.21 for the 1 LSB and 32 LSB switches. The slope estimate, which uses the simulated slopes instead, comes to 0.89 and 1.03 times the switches-only spread. The SRDs' own mismatch adds about 0.43 ps and 0.71 ps in quadrature, which the formula leaves out.
 
 The sign-off limit `switch_timing_spread` is 20 ps (σ over 30 samples), measured by the `switch_mc` testbench from the gate crossing rather than from the input edge. Both Monte Carlo figures are below it.
 
