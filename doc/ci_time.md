@@ -1,17 +1,16 @@
 # CI time
 
-The times below come from one run of `.ci/run` on a clean clone of commit 197e95a, started on 2026-12-20 at 15:24 UTC on this machine with the run held to two cores (`taskset -c 0,1`) and an empty `HOME`. The whole run took 25.5 minutes (1,527 s) against the limit of 60 minutes. `signoff` ran two simulations at a time. The run before the step and sine benches were added, on commit 853d55e, took 35.8 minutes, and the one on 92f7572 took 43.4 minutes.
+The times below come from one run of `.ci/run` on a clean clone of commit 3b945e0, started on 2026-12-20 at 21:04 UTC on this machine with the run held to two cores (`taskset -c 0,1`) and an empty `HOME`. The whole run took 34.9 minutes (2,094 s) against the limit of 60 minutes. `signoff` ran two simulations at a time. The run on 197e95a, before each weight had its own driver and cell, took 25.5 minutes, the one on 853d55e 35.8 minutes and the one on 92f7572 43.4 minutes. The stage times are taken from the log and the file times of the clone.
 
 ## Stages
 
 | Stage | Wall time |
 |---|---|
-| Python environment and packages | 28 s |
-| `make test` (1215 tests, 5 listed misses) | 175 s |
-| `make build` and the ring check | 31 s |
-| `signoff run signoff/cells.toml` | 7.9 min |
-| `signoff run signoff/dac8.toml` | 13.7 min |
-| Total | 25.5 min |
+| Python environment, packages and `make test` (1348 tests, 4 listed misses) | 4.7 min (pytest 239 s) |
+| `make build` and the ring check | 1.0 min |
+| `signoff run signoff/cells.toml` | 14.0 min |
+| `signoff run signoff/dac8.toml` | 15.2 min |
+| Total | 34.9 min |
 
 ## Checks of the sign-off
 
@@ -19,14 +18,16 @@ These are the seconds that `signoff` reports for each check. Checks of one confi
 
 | Configuration | Check | Time (s) |
 |---|---|---|
-| cells | `drc` | 18 |
-| cells | `lvs` | 24 |
-| cells | `pex` | 58 |
-| cells | `spec` | 401 |
-| cells | `faults` (4 patches) | 71 |
+| cells | `drc` | 35 |
+| cells | `lvs` | 57 |
+| cells | `pex` | 87 |
+| cells | `spec` | 763 |
+| cells | `faults` (4 patches) | 79 |
 | cells | `rebuilt` | 0 |
-| dac8 | `spec` | 753 |
-| dac8 | `faults` (`unary_half_width`) | 67 |
+| dac8 | `spec` | 848 |
+| dac8 | `faults` (`unary_half_width`) | 62 |
+
+The library now holds 32 cells instead of 16, with the switch pair, driver, switch driver and current cell of every weight, so DRC, LVS and extraction took about twice their earlier time.
 
 ## Testbenches
 
@@ -34,20 +35,20 @@ The simulation time of each testbench is the sum over its runs, from the time ea
 
 | Testbench | Runs | Simulation time (s) |
 |---|---|---|
-| `unit_mc` | 30 | 68 |
-| `mirror_dc` | 6 | 30 |
-| `cell_dc` | 6 | 18 |
-| `switch_mc` | 30 | 36 |
-| `array_dc` | 6 | 124 |
-| `srd_dc` | 30 | 88 |
-| `latch_tr` | 6 | 149 |
-| `driver_tr` | 6 | 54 |
-| `decoder_tr` | 6 | 210 |
-| `linearity` | 36 | 686 |
-| `step` | 6 | 78 |
-| `sine` | 6 | 729 |
+| `unit_mc` | 30 | 135 |
+| `mirror_dc` | 6 | 31 |
+| `cell_dc` | 6 | 15 |
+| `switch_mc` | 30 | 33 |
+| `array_dc` | 6 | 102 |
+| `srd_dc` | 30 | 111 |
+| `latch_tr` | 6 | 440 |
+| `driver_tr` | 6 | 307 |
+| `decoder_tr` | 6 | 311 |
+| `linearity` | 36 | 751 |
+| `step` | 6 | 90 |
+| `sine` | 6 | 851 |
 
-The `linearity` bench now sweeps 17 codes instead of 256, so its 36 runs fell from 2,390 s to 686 s, and the `unary_half_width` fault from 410 s to 67 s.
+`driver_tr` now runs six weights into their extracted cells (54 s for two weights before), and `latch_tr` runs two latches into extracted drivers and current cells (149 s with capacitor loads before).
 
 ## Against the budget
 
@@ -55,13 +56,13 @@ The plan divides the CI's 7,200 CPU s among its parts. The parts that exist toda
 
 | Part | Budget (CPU s) | Measured (s) |
 |---|---|---|
-| Python environment, tests, build and ring check | 500 | 234 (wall) |
-| Cells: DRC, LVS and extraction | 600 | 100 (check times) |
-| Cells: testbenches | 1,500 | 777 (simulation) |
-| Cells: planted faults | 300 | 71 (check time) |
-| `dac8`: `linearity` | 1,200 | 686 (simulation) |
-| `dac8`: `step` at six corners | 300 | 78 (simulation) |
-| `dac8`: `sine` at six corners | 900 | 729 (simulation) |
-| `dac8`: planted faults | 300 | 67 (check time) |
+| Python environment, tests, build and ring check | 500 | 341 (wall) |
+| Cells: DRC, LVS and extraction | 600 | 179 (check times) |
+| Cells: testbenches | 1,500 | 1,485 (simulation) |
+| Cells: planted faults | 300 | 79 (check time) |
+| `dac8`: `linearity` | 1,200 | 751 (simulation) |
+| `dac8`: `step` at six corners | 300 | 90 (simulation) |
+| `dac8`: `sine` at six corners | 900 | 851 (simulation) |
+| `dac8`: planted faults | 300 | 62 (check time) |
 
-`dac8` has no layout yet, so its DRC, LVS and extraction take no time, and the benches still run on the schematic. On a capacitance-only stand-in of the extracted DAC the step and sine took about the schematic's time at tt and ss_cold (`doc/trials/transient_cost.md`).
+The cell testbenches now use 1,485 of their 1,500 CPU s, mostly in `latch_tr`, `driver_tr` and `decoder_tr`. The trim sinks, the analog core and the digital section will add benches to this part, so its budget must be revisited before they come. `dac8` has no layout yet, so its DRC, LVS and extraction take no time, and the benches still run on the schematic.
