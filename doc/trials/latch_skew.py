@@ -22,8 +22,8 @@ PRINTED = re.compile(r"^latch_tr (\w+): (.*)$", re.M)
 
 
 @dataclass(frozen=True)
-class CommittedLatch(LogicRow):
-    """The latch before this trial: d into s1 directly, no keepers and no output pair."""
+class TrialLatch(LogicRow):
+    """A latch variant drawn under the cell name latch, with the latch's ports."""
 
     name: str = "latch"
     kit: str = DEFAULT_KIT
@@ -34,6 +34,14 @@ class CommittedLatch(LogicRow):
     @property
     def ports(self):
         return ("d", "clk", "q", "qb", "vdd", "vss")
+
+    def edges(self):
+        return {"qb": "left", "q": "right"}
+
+
+@dataclass(frozen=True)
+class CommittedLatch(TrialLatch):
+    """The latch before this trial: d into s1 directly, no keepers and no output pair."""
 
     def devices(self):
         rows = []
@@ -48,23 +56,10 @@ class CommittedLatch(LogicRow):
                      (f"o2{kind}", model, output, LENGTH, "q", "s2", rail, True)]
         return rows
 
-    def edges(self):
-        return {"qb": "left", "q": "right"}
-
 
 @dataclass(frozen=True)
-class ClockedLatch(LogicRow):
+class ClockedLatch(TrialLatch):
     """Clocked inverters in place of the transmission gates, with the kept latch's keepers and output pair."""
-
-    name: str = "latch"
-    kit: str = DEFAULT_KIT
-
-    def validate(self, kit):
-        pass
-
-    @property
-    def ports(self):
-        return ("d", "clk", "q", "qb", "vdd", "vss")
 
     def devices(self):
         names = ["c2", "o1", "g1", "a1", "ic", "k1", "k2", "a2", "g2", "o2", "c1", "id"]
@@ -96,9 +91,6 @@ class ClockedLatch(LogicRow):
 
     def gaps(self):
         return {NMOS: (5, 6)}
-
-    def edges(self):
-        return {"qb": "left", "q": "right"}
 
 
 def placed(latch, names):

@@ -24,7 +24,7 @@ Every correction of that lag depends on the ratio of the n-channel to the p-chan
 Run the script from the repository root after `make build`:
 
 ```
-PATH=.venv/bin:$PATH .venv/bin/python doc/trials/latch_skew.py --out /work/runs/latch16/trial
+PATH=.venv/bin:$PATH .venv/bin/python doc/trials/latch_skew.py
 ```
 
 For each variant the script writes the latch's netlist and layout over the committed ones in `build/` and `views/spice/`, runs `signoff sim signoff/cells.toml latch_tr --corner CORNER -j 1` at the six corners, two at a time, and prints one table row per corner. It puts the committed latch back at the end, also when a run fails. Every run extracts all the cells again, so the six variants take about 30 minutes.
