@@ -107,7 +107,9 @@ it.
        extracted latch at every corner. The ``step`` and ``sine`` testbenches
        of ``dac8`` launch every code 2.5 ns after a falling clock edge, so it
        is switched at the next rising edge, and ``step`` prints the latency
-       from that edge.
+       from that edge. Until the datasheet is written, the README gives that
+       launch time at the DAC's pins and says that ``latch_hold`` is the
+       latch's own hold at its clock pin, not the DAC's hold at ``clk``.
    * - R5. ``inl_track_lsb`` compared superposition with itself
      - Moderate
      - The model was fed the source currents measured in the same sample

@@ -150,7 +150,7 @@ With the drivers that were sized into this latch, the extracted outputs switch 5
 
 The decoder realises Table 4.3 of *High-Speed Design of High-Resolution DACs* (section 4.4.1) with two gate levels from every input to every output. The gate list and every width come from the gate-sizing procedure (`doc/sizing/gates.md`), which sizes each gate to the reference inverter (0.42 and 1.16 / 0.15 µm) by the series and parallel W/L rules. A NAND gate stacks its n-channel devices with the first input nearest the output. The table itself is extracted from the thesis into `tests/fixtures/thermometer_code_table.tsv` by `tests/fixtures/extract_code_table.py`, and `penvane/code_table.py` reads it for the sizing procedure, the tests and the `decoder_tr` testbench.
 
-The binary path gives each of the five binary bits an inverter and a NAND2 of the decoder's size with its second input tied high. Each binary latch input is therefore driven through two gate levels by the same output gate as most thermometer outputs. The binary path is still faster than the decoder, by up to 0.23 ns (ff_cold) to 0.49 ns (ss_cold) on the extracted cells, because the decoder's inputs fan out to several gates. The latches retime both halves at the rising clock edge, so the difference only uses setup time.
+The binary path gives each of the five binary bits an inverter and a NAND2 of the decoder's size with its second input tied high. Each binary latch input is therefore driven through two gate levels by the same output gate as most thermometer outputs. The binary path is still faster than the decoder, by up to 0.23 ns (ff_cold) to 0.49 ns (ss_cold) on the extracted cells, because the decoder's inputs fan out to several gates. The latches pass both halves on at the rising clock edge, but they stay open until their own clock falls, and that clock comes through `clock_buffer` after `clk`. The faster binary path therefore takes hold margin at the DAC's pins as well as setup time, because a new binary bit can reach its latch before the latch has closed.
 
 Both cells are drawn by the `gate_row` primitive. See the logic layout section below.
 
@@ -179,6 +179,8 @@ Each drawn cell places Magic's sky130 device generators with one finger and the 
 | `vdda` | supply | Analog supply of the bias |
 | `vddd` | supply | Digital supply of the decoder, the buffers, the latches and the drivers |
 | `vss` | supply | Common ground and substrate |
+
+The latches are transparent while their clock is high, and that clock lags `clk` through `clock_buffer`, which drives the clock inputs of all twelve latches. The code must therefore change well inside the low phase of `clk`. Change `d7` to `d0` 2.5 ns after a falling edge of `clk`, as the `step` and `sine` testbenches do. A code changed 1 ns after the falling edge reaches the binary latches while they are still open, so the binary half of the new code reaches the output a clock early. With the drawn cells other than `unit_array` extracted with R and C, that timing fails the `settling` row at ss_hot and the `sfdr` row at ss_cold.
 
 The trim ports of the plan are not in the netlist yet, because the trim is not built.
 
@@ -246,6 +248,8 @@ The figures below come from `signoff run signoff/cells.toml` on the extracted ne
 | `driver_cascode_vds` | at least 0.15 V | 0.192 V | ss_hot |
 | `decoder_delay` | at most 1.5 ns | 0.78 ns | ss_cold |
 | `decoder_table` | 0 errors | 0 | every corner |
+
+`latch_hold` is the latch's own hold time at its clock pin, not the DAC's hold time at `clk`, because the latches' clock comes through `clock_buffer` (see The DAC).
 
 Two rows of the same run are not met and stay in `signoff/pending` with their figures. `driver_settling` (at most 4.5 ns) is 17.0 ns to 17.2 ns, because the clock and data edges that follow a step kick the 1 LSB output by 0.76 mV to 1.0 mV, beyond its 0.625 mV band. `driver_edge_skew` (at most 20 ps) is 14 ps to 58 ps.
 
