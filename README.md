@@ -249,7 +249,7 @@ The figures below come from `signoff run signoff/cells.toml` on the extracted ne
 | `decoder_delay` | at most 1.5 ns | 0.78 ns | ss_cold |
 | `decoder_table` | 0 errors | 0 | every corner |
 
-`latch_hold` is the latch's own hold time at its clock pin, not the DAC's hold time at `clk`, because the latches' clock comes through `clock_buffer` (see The DAC).
+`latch_hold` is the latch's own hold time at its clock pin, not the DAC's hold time at `clk` (see The DAC).
 
 Two rows of the same run are not met and stay in `signoff/pending` with their figures. `driver_settling` (at most 4.5 ns) is 17.0 ns to 17.2 ns, because the clock and data edges that follow a step kick the 1 LSB output by 0.76 mV to 1.0 mV, beyond its 0.625 mV band. `driver_edge_skew` (at most 20 ps) is 14 ps to 58 ps.
 
