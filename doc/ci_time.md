@@ -2,7 +2,7 @@
 
 The times below come from one run of `.ci/run` on a clean clone of commit 3b945e0, started on 2026-12-20 at 21:04 UTC on this machine with the run held to two cores (`taskset -c 0,1`) and an empty `HOME`. The whole run took 34.9 minutes (2,094 s) against the limit of 60 minutes. `signoff` ran two simulations at a time. The run on 197e95a, before each weight had its own driver and cell, took 25.5 minutes, the one on 853d55e 35.8 minutes and the one on 92f7572 43.4 minutes. The stage times are taken from the log and the file times of the clone.
 
-A later run on a clean clone of d3054aa, started on 2026-12-21 at 08:14 UTC under the same conditions, took 51.5 minutes (3,092 s) and passed. Since 3b945e0 only documents, a trial script that the CI does not run and the `about` text of one locked row had changed, so the run held the same 1,348 tests and the same checks. Even so, pytest took 393 s, `signoff run signoff/cells.toml` 18.8 minutes and `signoff run signoff/dac8.toml` 24.2 minutes, with their `spec` checks at 1,014 s and 1,337 s. The same work therefore ran 1.3 to 1.6 times as long as in the run below, and a CI host of that speed leaves less than 9 minutes of the 60-minute limit.
+Two later runs under the same conditions ran the same 1,348 tests and the same checks, because since 3b945e0 only documents, a trial script that the CI does not run and the `about` text of one locked row had changed. Both passed, but they were much slower on this host. The run on d3054aa, started on 2026-12-21 at 08:14 UTC, took 51.5 minutes (3,092 s), with the `spec` checks at 1,014 s (cells) and 1,337 s (dac8). The run on ed7b8c9, started at 09:10 UTC, took 60.7 minutes (3,639 s), over the limit of 60 minutes. Its pytest took 372 s, `signoff run signoff/cells.toml` 21.4 minutes and `signoff run signoff/dac8.toml` 31.1 minutes, with the `spec` checks at 1,130 s and 1,715 s. A process listing taken during its `dac8` stage showed nothing else running. The same work took 1.5 to 2.0 times as long as in the run below, so on a host of that speed the CI does not fit its limit.
 
 ## Stages
 
